@@ -1,0 +1,10 @@
+Lietrim high-TC loop start-up: htc_source alone, 10 us supply ramp, next-stage loads
+Vsup vsrc 0 PWL(0 0 10u {vdd})
+XHTC vsrc 0 ih1 ih2 ih3 ih4 htc_source
+.include benches/htc_loads.inc
+.control
+tran 20n 40u
+let iload = vprh#branch
+wrdata htc_start.dat iload
+.endc
+.end

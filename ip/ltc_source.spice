@@ -1,0 +1,51 @@
+* ltc_source: the low-TC unit current u, a self-biased beta multiplier in weak inversion.
+* u = U_T*ln(K)/R (K = 8). R is one rsil string (TC_R +0.31 %/K against 1/T = +0.33 %/K at
+* 300 K), so TC(u) stays small and positive; the same rsil unit string sets the high-TC
+* source, so R cancels in r = I_HTC/u (architecture.md, budgets: ratio window).
+* One NMOS cascode on the K device and one PMOS cascode on the mirror device: the two core
+* drains that move with VDD; sg13_lv_nmos shows V_A of 3-14 V even at L = 16 um, and the
+* uncascoded core moved u by 6 % over 1.08-1.32 V (docs/design-notes.md, line).
+* Core branches carry 2 units (2u); every output leg is 1 unit of the same PMOS (u).
+* Ports: ilm sinks u (NMOS, cascoded); il1..il4 source u; it_n sources n*u (PMOS).
+.subckt ltc_source VDD VSS ilm il1 il2 il3 il4 it1 it2 it3 it4
+* ---- core, branch A: PMOS mirror + cascode into the NMOS diode
+XMP1  a   pg  VDD VDD sg13_lv_pmos w=4u l=8u m=2 as=1.2p ad=1.2p ps=8.6u pd=8.6u    ; 2 units; L = 8u for matching and output resistance
+XMP1C g   pc  a   VDD sg13_lv_pmos w=4u l=2u m=2 as=1.2p ad=1.2p ps=8.6u pd=8.6u    ; cascode: holds MP1's drain while VDD moves
+XMN1  g   g   VSS VSS sg13_lv_nmos w=5u l=4u m=2 as=1.5p ad=1.5p ps=10.6u pd=10.6u  ; diode, 2 units, weak inversion (W/L = 1.25 at 1 uA)
+* ---- core, branch B: PMOS diode, NMOS cascode, K device, R
+XMP2  pg  pg  VDD VDD sg13_lv_pmos w=4u l=8u m=2 as=1.2p ad=1.2p ps=8.6u pd=8.6u    ; diode, 2 units, sets pg for every PMOS leg
+XMN2C pg  nc  x   VSS sg13_lv_nmos w=5u l=4u m=16 as=1.5p ad=1.5p ps=10.6u pd=10.6u ; cascode: the K device's drain would follow VDD; L = 4u for its own DIBL
+XMN2  x   g   s   VSS sg13_lv_nmos w=5u l=4u m=16 as=1.5p ad=1.5p ps=10.6u pd=10.6u ; K = 8: 16 units against MN1's 2
+XR1   s   VSS VSS rsil w=0.5u l=100u b=27                                            ; R about 38 kOhm: u about 1 uA at tt, 27 C
+* ---- cascode biases, each from one unit leg of the core
+XMP4  nc  pg  VDD VDD sg13_lv_pmos w=4u l=8u m=1 as=1.2p ad=1.2p ps=8.6u pd=8.6u    ; 1 unit into the NMOS cascode diode
+XMNC  nc  nc  VSS VSS sg13_lv_nmos w=0.6u l=10u m=1 as=0.2p ad=0.2p ps=1.8u pd=1.8u ; W/L = 0.06: nc about 0.53 V, MN2 keeps Vds near 0.3 V
+XMN5  pcx g   VSS VSS sg13_lv_nmos w=5u l=4u m=1 as=1.5p ad=1.5p ps=10.6u pd=10.6u  ; 1 unit of MN1 into the PMOS cascode diode
+XMPC  pc  pc  VDD VDD sg13_lv_pmos w=1u l=10u m=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u   ; W/L = 0.1: pc about VDD - 0.79 V, MP1 keeps Vsd near 0.3 V
+XMN5C pc  nc  pcx VSS sg13_lv_nmos w=5u l=2u m=1 as=1.5p ad=1.5p ps=10.6u pd=10.6u  ; cascode: keeps that unit's current, and so pc, off VDD
+* ---- start-up: st is high only while the core is off (nc = 0)
+XMS1  st  VSS VDD VDD sg13_lv_pmos w=0.15u l=20u m=1 as=0.05p ad=0.05p ps=0.9u pd=0.9u ; weak pull-up, tens of nA
+XMS2  st  nc  VSS VSS sg13_lv_nmos w=2u l=0.5u m=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u     ; nc up: pulls st to VSS
+XMS3  pg  st  g   VSS sg13_lv_nmos w=0.3u l=2u m=1 as=0.1p ad=0.1p ps=1.2u pd=1.2u     ; kick: pg down, g up; Vgs = -g once running
+* ---- output legs, 1 unit each
+XMPL1 il1 pg VDD VDD sg13_lv_pmos w=4u l=8u m=1 as=1.2p ad=1.2p ps=8.6u pd=8.6u  ; il1 = u
+XMPL2 il2 pg VDD VDD sg13_lv_pmos w=4u l=8u m=1 as=1.2p ad=1.2p ps=8.6u pd=8.6u  ; il2 = u
+XMPL3 il3 pg VDD VDD sg13_lv_pmos w=4u l=8u m=1 as=1.2p ad=1.2p ps=8.6u pd=8.6u  ; il3 = u
+XMPL4 il4 pg VDD VDD sg13_lv_pmos w=4u l=8u m=1 as=1.2p ad=1.2p ps=8.6u pd=8.6u  ; il4 = u
+XMPT1 it1 pg VDD VDD sg13_lv_pmos w=4u l=8u m=1 as=1.2p ad=1.2p ps=8.6u pd=8.6u  ; it1 = 1 u
+XMPT2 it2 pg VDD VDD sg13_lv_pmos w=4u l=8u m=2 as=1.2p ad=1.2p ps=8.6u pd=8.6u  ; it2 = 2 u
+XMPT3 it3 pg VDD VDD sg13_lv_pmos w=4u l=8u m=3 as=1.2p ad=1.2p ps=8.6u pd=8.6u  ; it3 = 3 u
+XMPT4 it4 pg VDD VDD sg13_lv_pmos w=4u l=8u m=4 as=1.2p ad=1.2p ps=8.6u pd=8.6u  ; it4 = 4 u
+XMNM  xm  g   VSS VSS sg13_lv_nmos w=5u l=4u m=1 as=1.5p ad=1.5p ps=10.6u pd=10.6u  ; ilm = u: 1 unit of MN1
+XMNMC ilm nc  xm  VSS sg13_lv_nmos w=5u l=2u m=1 as=1.5p ad=1.5p ps=10.6u pd=10.6u  ; cascode: ilm's pin follows VDD (PMOS diode above)
+* ---- wire loads until drawn
+XC1 ilm VSS cparasitic c=5f
+XC2 il1 VSS cparasitic c=5f
+XC3 il2 VSS cparasitic c=5f
+XC4 il3 VSS cparasitic c=5f
+XC5 il4 VSS cparasitic c=5f
+XC6 it1 VSS cparasitic c=5f
+XC7 it2 VSS cparasitic c=5f
+XC8 it3 VSS cparasitic c=5f
+XC9 it4 VSS cparasitic c=5f
+.ends ltc_source

@@ -1,0 +1,364 @@
+"""Lietrim's measurement code: the figures of the benches (Lietrim architecture, "Benches").
+
+Pure functions on numpy arrays. Each raises ValueError on empty input, unequal lengths,
+NaN or inf, and on a zero or negative reference where it divides by one: currents are
+handed in as positive sink currents (the CLI's --negate flips ngspice's sign convention),
+so a sign slip in a bench stops here rather than passing as a figure.
+
+CLI: python3 -m lietrim.measure BENCH [options] FILE...
+prints each figure as 'name = number' on stdout and nothing else containing '='; any
+fault goes to stderr with exit status 1. A bench is one function registered with @bench.
+
+ngspice wrdata files (read_wrdata): whitespace-separated real numbers, one header-less
+block (no 'set wr_vecnames'), the same number of columns on every line, blank lines only
+at the end. Plain `wrdata FILE a b` writes a scale/value pair per vector (x a x b: four
+columns); with 'set wr_singlescale' it writes the scale once (x a b). merge_pairs() turns
+the first form into the second after checking that the scale columns agree.
+"""
+
+from __future__ import annotations
+
+import argparse
+import math
+import os
+import sys
+from typing import Callable, Sequence
+
+import numpy as np
+
+# ---- argument checks
+
+
+def _array(x, name: str) -> np.ndarray:
+    try:
+        arr = np.asarray(x, dtype=float)
+    except (TypeError, ValueError) as exc:
+        raise ValueError(f"{name}: not numbers ({exc})") from None
+    if arr.ndim != 1:
+        raise ValueError(f"{name}: one-dimensional array expected, got shape {arr.shape}")
+    if arr.size == 0:
+        raise ValueError(f"{name}: empty")
+    bad = np.flatnonzero(~np.isfinite(arr))
+    if bad.size:
+        raise ValueError(f"{name}: non-finite value {arr[bad[0]]!r} at index {int(bad[0])}")
+    return arr
+
+
+def _scalar(x, name: str) -> float:
+    try:
+        value = float(x)
+    except (TypeError, ValueError) as exc:
+        raise ValueError(f"{name}: not a number ({exc})") from None
+    if not math.isfinite(value):
+        raise ValueError(f"{name}: non-finite value {value!r}")
+    return value
+
+
+def _reference(ref, name: str = "ref") -> float:
+    value = _scalar(ref, name)
+    if value <= 0:
+        raise ValueError(f"{name} = {value!r}: a reference must be positive to divide by")
+    return value
+
+
+def _same_length(a: np.ndarray, b: np.ndarray, names: str) -> None:
+    if a.size != b.size:
+        raise ValueError(f"{names}: unequal lengths {a.size} and {b.size}")
+
+
+def _ascending_time(t: np.ndarray) -> None:
+    if t.size < 2:
+        raise ValueError("t: at least two samples needed")
+    bad = np.flatnonzero(np.diff(t) <= 0)
+    if bad.size:
+        i = int(bad[0])
+        raise ValueError(f"t: not strictly ascending at index {i + 1} ({t[i]!r} then {t[i + 1]!r})")
+
+
+# ---- figures
+
+
+def worst_dev_pct(values, ref) -> float:
+    """Worst deviation from ref: max |v - ref| / |ref| * 100 over the points (positive)."""
+    v = _array(values, "values")
+    r = _reference(ref)
+    return float(np.max(np.abs(v - r)) / abs(r) * 100.0)
+
+
+def change_pct(values, ref) -> float:
+    """Total change over the points: (max - min) / |ref| * 100."""
+    v = _array(values, "values")
+    r = _reference(ref)
+    return float((np.max(v) - np.min(v)) / abs(r) * 100.0)
+
+
+def err_pct(value, ref):
+    """Signed error: (value - ref) / ref * 100. A scalar gives a float, an array an array."""
+    r = _reference(ref)
+    if np.ndim(value) == 0:
+        return (_scalar(value, "value") - r) / r * 100.0
+    return (_array(value, "value") - r) / r * 100.0
+
+
+def settle_time(t, y, t_from: float, tol: float = 0.01) -> float:
+    """Time after t_from from which y stays within tol (relative) of its final value (the
+    last sample), in the units of t; 0 if already settled at t_from.
+
+    The record from t_from on (with the value at t_from interpolated) is searched for the
+    last sample outside the band final*(1 +- tol); the settling instant is where the
+    straight line to the next sample crosses the band's edge. t must be strictly
+    ascending, t_from inside t, the final value positive and tol positive.
+    """
+    tt = _array(t, "t")
+    yy = _array(y, "y")
+    _same_length(tt, yy, "t and y")
+    _ascending_time(tt)
+    t0 = _scalar(t_from, "t_from")
+    if not tt[0] <= t0 <= tt[-1]:
+        raise ValueError(f"t_from = {t0!r} lies outside t ({tt[0]!r} to {tt[-1]!r})")
+    tol = _scalar(tol, "tol")
+    if tol <= 0:
+        raise ValueError(f"tol = {tol!r} must be positive")
+    final = _reference(yy[-1], "final value y[-1]")
+    band = tol * final
+    keep = tt > t0
+    ts = np.concatenate(([t0], tt[keep]))
+    ys = np.concatenate(([np.interp(t0, tt, yy)], yy[keep]))
+    outside = np.flatnonzero(np.abs(ys - final) > band)
+    if outside.size == 0:
+        return 0.0
+    i = int(outside[-1])  # the last sample is the final value, so i + 1 exists
+    edge = final + band if ys[i] > final else final - band
+    t_cross = ts[i] + (edge - ys[i]) * (ts[i + 1] - ts[i]) / (ys[i + 1] - ys[i])
+    return float(t_cross - t0)
+
+
+def dac_figures(currents_by_code) -> dict[str, float]:
+    """Main DAC figures from 64 output currents, code 0..63, relative to code 32:
+    span_down_pct = (I32 - I0)/I32*100, span_up_pct = (I63 - I32)/I32*100,
+    step_min_pct, step_max_pct = min, max over c of (I[c+1] - I[c])/I32*100 (signed)."""
+    i = _array(currents_by_code, "currents_by_code")
+    if i.size != 64:
+        raise ValueError(f"currents_by_code: 64 codes expected, got {i.size}")
+    i32 = _reference(i[32], "I32 (code 32)")
+    steps = np.diff(i) / i32 * 100.0
+    return {
+        "span_down_pct": float((i32 - i[0]) / i32 * 100.0),
+        "span_up_pct": float((i[63] - i32) / i32 * 100.0),
+        "step_min_pct": float(np.min(steps)),
+        "step_max_pct": float(np.max(steps)),
+    }
+
+
+def mean_tail(t, y, frac: float) -> float:
+    """Time-weighted mean of y (trapezoids) over the last frac of the time span
+    [t_end - frac*(t_end - t_0), t_end]; 0 < frac <= 1, t strictly ascending."""
+    tt = _array(t, "t")
+    yy = _array(y, "y")
+    _same_length(tt, yy, "t and y")
+    _ascending_time(tt)
+    frac = _scalar(frac, "frac")
+    if not 0 < frac <= 1:
+        raise ValueError(f"frac = {frac!r} must lie in (0, 1]")
+    t_start = tt[-1] - frac * (tt[-1] - tt[0])
+    keep = tt > t_start
+    ts = np.concatenate(([t_start], tt[keep]))
+    ys = np.concatenate(([np.interp(t_start, tt, yy)], yy[keep]))
+    area = float(np.sum((ys[1:] + ys[:-1]) * 0.5 * np.diff(ts)))
+    return area / (tt[-1] - t_start)
+
+
+# ---- ngspice wrdata
+
+
+def read_wrdata(path: str | os.PathLike, ncols: int) -> tuple[np.ndarray, ...]:
+    """Read an ngspice wrdata file (see the module's docstring) into ncols column arrays.
+
+    Raises ValueError on a missing or unreadable file, a line that does not parse, a line
+    with another number of columns, a non-finite value, a second block, or no rows."""
+    if not (isinstance(ncols, int) and ncols >= 1):
+        raise ValueError(f"ncols = {ncols!r} must be a positive integer")
+    try:
+        with open(path, encoding="ascii") as fh:
+            lines = fh.read().splitlines()
+    except (OSError, UnicodeDecodeError) as exc:
+        raise ValueError(f"{path}: cannot read: {exc}") from exc
+    rows: list[list[float]] = []
+    gap_at = None
+    for lineno, line in enumerate(lines, start=1):
+        fields = line.split()
+        if not fields:
+            if rows and gap_at is None:
+                gap_at = lineno
+            continue
+        if gap_at is not None:
+            raise ValueError(
+                f"{path}: line {lineno}: data after the blank line {gap_at}; one block expected"
+            )
+        if len(fields) != ncols:
+            raise ValueError(f"{path}: line {lineno}: {len(fields)} columns, {ncols} expected")
+        try:
+            values = [float(f) for f in fields]
+        except ValueError:
+            raise ValueError(f"{path}: line {lineno}: cannot parse {line.strip()!r}") from None
+        if not all(math.isfinite(v) for v in values):
+            raise ValueError(f"{path}: line {lineno}: non-finite value in {line.strip()!r}")
+        rows.append(values)
+    if not rows:
+        raise ValueError(f"{path}: no data rows")
+    data = np.array(rows, dtype=float)
+    return tuple(data[:, k].copy() for k in range(ncols))
+
+
+def merge_pairs(columns: Sequence[np.ndarray], rtol: float = 1e-9) -> tuple[np.ndarray, ...]:
+    """(x, a, x, b, ...) as wrdata writes several vectors -> (x, a, b, ...), after checking
+    that every scale column equals the first."""
+    if len(columns) < 2 or len(columns) % 2:
+        raise ValueError(f"scale/value pairs expected, got {len(columns)} columns")
+    x = _array(columns[0], "scale")
+    out = [x]
+    for k in range(0, len(columns), 2):
+        xk = _array(columns[k], f"scale of pair {k // 2 + 1}")
+        yk = _array(columns[k + 1], f"values of pair {k // 2 + 1}")
+        _same_length(x, xk, "scales")
+        _same_length(xk, yk, "scale and values")
+        if not np.allclose(xk, x, rtol=rtol, atol=0.0):
+            raise ValueError(f"scale of pair {k // 2 + 1} differs from the first")
+        out.append(yk)
+    return tuple(out)
+
+
+# ---- CLI
+
+# name -> (function(files, options) -> {figure: value}, help, option adder, files: "1" or "+")
+_BENCHES: dict[str, tuple[Callable, str, Callable | None, str]] = {}
+
+
+def bench(name: str, help: str, options: Callable | None = None, files: str = "1"):
+    """Register a bench: fn(files, opts) returns {figure name: value}."""
+
+    def register(fn):
+        _BENCHES[name] = (fn, help, options, files)
+        return fn
+
+    return register
+
+
+def _negate_option(p: argparse.ArgumentParser) -> None:
+    p.add_argument(
+        "--negate",
+        action="store_true",
+        help="multiply the current column by -1 (ngspice gives a voltage source's current"
+        " as flowing into its + node)",
+    )
+
+
+def _sign(opts) -> float:
+    return -1.0 if opts.negate else 1.0
+
+
+@bench("dac", "main DAC: FILEs hold code and current columns; codes 0..63 once each",
+       _negate_option, files="+")
+def _bench_dac(files: Sequence[str], opts) -> dict[str, float]:
+    codes, currents = [], []
+    for path in files:
+        c, i = read_wrdata(path, 2)
+        codes.append(c)
+        currents.append(i * _sign(opts))
+    code = np.concatenate(codes)
+    current = np.concatenate(currents)
+    as_int = np.round(code)
+    if np.any(np.abs(code - as_int) > 1e-6):
+        raise ValueError("dac: a code column value is not an integer")
+    order = np.argsort(as_int, kind="stable")
+    if not np.array_equal(as_int[order], np.arange(64)):
+        raise ValueError("dac: codes 0..63 must each appear exactly once")
+    return dac_figures(current[order])
+
+
+def _dev_options(p: argparse.ArgumentParser) -> None:
+    p.add_argument("--ref-x", type=float, required=True,
+                   help="x at which the reference current is read (interpolated)")
+    _negate_option(p)
+
+
+@bench("dev", "sweep: FILE holds x and current columns; change_pct relative to the"
+       " current at --ref-x", _dev_options)
+def _bench_dev(files: Sequence[str], opts) -> dict[str, float]:
+    x, i = read_wrdata(files[0], 2)
+    i = i * _sign(opts)
+    order = np.argsort(x, kind="stable")
+    xs, ys = x[order], i[order]
+    if np.any(np.diff(xs) <= 0):
+        raise ValueError("dev: x values must be distinct")
+    ref_x = _scalar(opts.ref_x, "--ref-x")
+    if not xs[0] <= ref_x <= xs[-1]:
+        raise ValueError(f"dev: --ref-x {ref_x!r} lies outside the sweep ({xs[0]!r} to {xs[-1]!r})")
+    ref = float(np.interp(ref_x, xs, ys))
+    return {"change_pct": change_pct(ys, ref)}
+
+
+def _settle_options(p: argparse.ArgumentParser) -> None:
+    p.add_argument("--t-from", type=float, required=True, help="start of settling, s")
+    p.add_argument("--tol", type=float, default=0.01, help="relative band (default 0.01)")
+    p.add_argument("--end-name", default="i_end_ua",
+                   help="name printed for the last sample in uA (default i_end_ua)")
+    _negate_option(p)
+
+
+@bench("settle", "transient: FILE holds time (s) and current (A); settle_us after --t-from"
+       " and the last sample in uA", _settle_options)
+def _bench_settle(files: Sequence[str], opts) -> dict[str, float]:
+    t, i = read_wrdata(files[0], 2)
+    i = i * _sign(opts)
+    if "=" in opts.end_name or not opts.end_name.strip():
+        raise ValueError("settle: --end-name must be a plain name")
+    return {
+        "settle_us": settle_time(t, i, opts.t_from, opts.tol) * 1e6,
+        opts.end_name: float(_array(i, "current")[-1]) * 1e6,
+    }
+
+
+def _tail_options(p: argparse.ArgumentParser) -> None:
+    p.add_argument("--frac", type=float, default=0.2,
+                   help="share of the time span at the end to average (default 0.2)")
+    _negate_option(p)
+
+
+@bench("idd", "transient: FILE holds time (s) and supply current (A); idd_ua, the mean"
+       " over the last --frac of the span", _tail_options)
+def _bench_idd(files: Sequence[str], opts) -> dict[str, float]:
+    t, i = read_wrdata(files[0], 2)
+    return {"idd_ua": mean_tail(t, i * _sign(opts), opts.frac) * 1e6}
+
+
+def _parser() -> argparse.ArgumentParser:
+    p = argparse.ArgumentParser(prog="python3 -m lietrim.measure",
+                                description="Lietrim bench figures, printed as 'name = number'.")
+    sub = p.add_subparsers(dest="bench", required=True, metavar="BENCH")
+    for name, (_, help_text, add_options, files) in _BENCHES.items():
+        sp = sub.add_parser(name, help=help_text, description=help_text)
+        if add_options is not None:
+            add_options(sp)
+        sp.add_argument("files", nargs=files if files == "+" else 1, metavar="FILE")
+    return p
+
+
+def main(argv: Sequence[str] | None = None) -> int:
+    opts = _parser().parse_args(argv)
+    fn = _BENCHES[opts.bench][0]
+    try:
+        figures = fn(opts.files, opts)
+        for name, value in figures.items():
+            if not math.isfinite(value):
+                raise ValueError(f"{name}: non-finite figure {value!r}")
+    except ValueError as exc:
+        print(f"measure {opts.bench} failed: {exc}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.9g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,197 @@
+"""The trim bench: block curves, the trim procedure, then the trimmed circuit swept.
+
+Run by signoff as a command bench, once per corner and mismatch sample; it reads
+$SIGNOFF_HEADER (models, corner, seed), $SIGNOFF_NETLIST (the leaf cells) and works in
+$SIGNOFF_DIR. Everything happens in one ngspice process (lietrim.sim), so the curves, the
+trim and the trimmed sweeps all see one mismatch draw; at the end the all-zero curve is
+simulated again and must repeat (draw_check_pct).
+
+At 1.2 V, -55 to 125 C in 5 K steps: the output with every code bit 0, then with each of
+the 26 bits alone (superposition). The trim (lietrim.trim) picks the codes; the trimmed
+circuit is then swept from -40 to 85 C in 5 K steps at 1.08, 1.2 and 1.32 V.
+
+Printed figures (lietrim/measure.py computes each deviation):
+  err_1v2_pct     worst |I - 20 uA| / 20 uA over -40..85 C at 1.2 V
+  iout27_err_pct  (I(27 C, 1.2 V) - 20 uA) / 20 uA, signed
+  tc_1v2_pct      worst |I(T) - I(27 C)| / I(27 C) at 1.2 V
+  tc_1v08_pct     the same at 1.08 V, against I(27 C, 1.2 V)
+  tc_1v32_pct     the same at 1.32 V, against I(27 C, 1.2 V)
+  main_code, w1_code..w4_code, and checks: superposition_pct (the curves' prediction of the
+  trimmed output against its simulation, worst over -40..85 C, share of 20 uA) and
+  draw_check_pct.
+Exit status 1 when a simulation, the trim or a check fails.
+"""
+
+from __future__ import annotations
+
+import os
+import sys
+
+import numpy as np
+
+from lietrim import measure
+from lietrim.curves import Curves, CurveError, MAIN_COLUMNS, N_MAIN_BITS, N_MODULES, N_WEIGHT_BITS
+from lietrim.sim import Ngspice, SimError
+from lietrim.trim import TrimError, trim
+
+TARGET = 20e-6
+CURVE_GRID = (-55.0, 125.0, 5.0)
+SWEEP_GRID = (-40.0, 85.0, 5.0)
+SUPPLIES = (1.08, 1.2, 1.32)
+OUT_BIAS = 0.6  # the output pin's voltage during the trim and the sweeps, mid-compliance
+DRAW_CHECK_MAX_PCT = 1e-6
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+
+
+def _on_grid(t: float, grid) -> bool:
+    start, stop, step = grid
+    k = (t - start) / step
+    return start <= t <= stop and abs(k - round(k)) < 1e-9
+
+
+def main_sources() -> list[str]:
+    return [f"VCM{k}" for k in range(N_MAIN_BITS)]
+
+
+def weight_sources(n: int) -> list[str]:
+    return [f"VCW{n}{j}" for j in range(N_WEIGHT_BITS)]
+
+
+def netlist(header: str, cells: str) -> list[str]:
+    """The bench circuit: the IP in its fixture, supply and output held by sources."""
+    return [
+        "* lietrim trim bench, written by lietrim/trimbench.py for one run",
+        f".include {header}",
+        f".include {cells}",
+        f".include {os.path.join(ROOT, 'ip', 'lietrim.spice')}",
+        ".param mcode=0 w1code=0 w2code=0 w3code=0 w4code=0",
+        f".include {os.path.join(ROOT, 'benches', 'fixture.inc')}",
+        "Vsup vsrc 0 1.2",
+        f"VOUT out 0 {OUT_BIAS}",
+        ".options method=gear reltol=1e-4",
+    ]
+
+
+class Bench:
+    def __init__(self, spice: Ngspice) -> None:
+        self.spice = spice
+
+    def set_bits(self, sources: list[str], code: int) -> None:
+        for k, src in enumerate(sources):
+            self.spice.alter_dc(src, (code >> k) & 1)
+
+    def set_codes(self, main_code: int, weights: list[int]) -> None:
+        self.set_bits(main_sources(), main_code)
+        for n in range(1, N_MODULES + 1):
+            self.set_bits(weight_sources(n), weights[n - 1])
+
+    def sweep(self, grid) -> tuple[np.ndarray, np.ndarray]:
+        """The output over the grid, with 27 C added where the 5 K grid misses it."""
+        temps, iouts = [], []
+        parts = [grid] + ([] if _on_grid(27.0, grid) else [(27.0, 27.0, 1.0)])
+        for part in parts:
+            res = self.spice.dc_temp(*part, vectors=["vout#branch"])
+            temps.append(res["temp"])
+            iouts.append(-res["vout#branch"])  # the output sinks current from the source
+        temp, iout = np.concatenate(temps), np.concatenate(iouts)
+        order = np.argsort(temp, kind="stable")
+        return temp[order], iout[order]
+
+    def curves(self) -> Curves:
+        self.spice.alter_dc("Vsup", 1.2)
+        self.set_codes(0, [0, 0, 0, 0])
+        temp, i0 = self.sweep(CURVE_GRID)
+        m = np.zeros((N_MAIN_BITS, len(temp)))
+        for k, src in enumerate(main_sources()):
+            self.spice.alter_dc(src, 1)
+            m[k] = self.sweep(CURVE_GRID)[1] - i0
+            self.spice.alter_dc(src, 0)
+        w = np.zeros((N_MODULES, N_WEIGHT_BITS, len(temp)))
+        for n in range(1, N_MODULES + 1):
+            for j, src in enumerate(weight_sources(n)):
+                self.spice.alter_dc(src, 1)
+                w[n - 1, j] = self.sweep(CURVE_GRID)[1] - i0
+                self.spice.alter_dc(src, 0)
+        return Curves(temp_c=temp, i0=i0, m=m, w=w)
+
+
+def figures(sweeps: dict[float, tuple[np.ndarray, np.ndarray]]) -> dict[str, float]:
+    temp, i12 = sweeps[1.2]
+    idx27 = np.flatnonzero(np.isclose(temp, 27.0, atol=1e-6))
+    if len(idx27) != 1:
+        raise ValueError("the sweep grid has no 27 C point")
+    i27 = float(i12[idx27[0]])
+    return {
+        "err_1v2_pct": measure.worst_dev_pct(i12, TARGET),
+        "iout27_err_pct": float(measure.err_pct(i27, TARGET)),
+        "tc_1v2_pct": measure.worst_dev_pct(i12, i27),
+        "tc_1v08_pct": measure.worst_dev_pct(sweeps[1.08][1], i27),
+        "tc_1v32_pct": measure.worst_dev_pct(sweeps[1.32][1], i27),
+    }
+
+
+def run(header: str, cells: str, workdir: str) -> int:
+    spice = Ngspice(log_path=os.path.join(workdir, "ngspice.txt"))
+    spice.load(netlist(header, cells))
+    bench = Bench(spice)
+
+    curves = bench.curves()
+    curves.save(os.path.join(workdir, "curves.csv"),
+                comments=["block curves at 1.2 V, written by lietrim/trimbench.py"])
+    result = trim(curves, target=TARGET)
+    for note in result.notes:
+        print(f"# {note}")
+
+    bench.set_codes(result.main_code, list(result.weight_codes))
+    sweeps = {}
+    for vdd in SUPPLIES:
+        spice.alter_dc("Vsup", vdd)
+        sweeps[vdd] = bench.sweep(SWEEP_GRID)
+    with open(os.path.join(workdir, "trimmed.csv"), "w") as f:
+        f.write("# trimmed output (A), written by lietrim/trimbench.py\n")
+        f.write("temp_c,iout_1v08,iout_1v2,iout_1v32\n")
+        temp = sweeps[1.2][0]
+        for i, t in enumerate(temp):
+            f.write(f"{t:g},{sweeps[1.08][1][i]:.9e},{sweeps[1.2][1][i]:.9e},{sweeps[1.32][1][i]:.9e}\n")
+
+    figs = figures(sweeps)
+    predicted = np.interp(sweeps[1.2][0], curves.temp_c,
+                          curves.predict(result.main_code, list(result.weight_codes)))
+    figs["superposition_pct"] = float(np.max(np.abs(predicted - sweeps[1.2][1])) / TARGET * 100)
+
+    # The same draw throughout: the all-zero curve once more, point for point.
+    spice.alter_dc("Vsup", 1.2)
+    bench.set_codes(0, [0, 0, 0, 0])
+    _, i0_again = bench.sweep(CURVE_GRID)
+    figs["draw_check_pct"] = float(np.max(np.abs(i0_again - curves.i0) / np.abs(curves.i0)) * 100)
+
+    print(f"main_code = {result.main_code}")
+    for n, code in enumerate(result.weight_codes, start=1):
+        print(f"w{n}_code = {code}")
+    for name, value in figs.items():
+        print(f"{name} = {value:.6g}")
+    if figs["draw_check_pct"] > DRAW_CHECK_MAX_PCT:
+        print(f"trimbench: the all-zero curve did not repeat ({figs['draw_check_pct']:.3g} %)",
+              file=sys.stderr)
+        return 1
+    return 0
+
+
+def main() -> int:
+    try:
+        header = os.environ["SIGNOFF_HEADER"]
+        cells = os.environ["SIGNOFF_NETLIST"]
+        workdir = os.environ["SIGNOFF_DIR"]
+    except KeyError as exc:
+        print(f"trimbench: {exc.args[0]} is not set (run it through signoff)", file=sys.stderr)
+        return 2
+    try:
+        return run(header, cells, workdir)
+    except (SimError, TrimError, CurveError, ValueError) as exc:
+        print(f"trimbench failed: {exc}", file=sys.stderr)
+        return 1
+
+
+if __name__ == "__main__":
+    sys.exit(main())
