@@ -50,6 +50,14 @@ COLUMNS = ("temp_c", "i0") + MAIN_COLUMNS + WEIGHT_COLUMNS
 HEADER = ",".join(COLUMNS)
 
 
+def segment_of(column: str) -> str:
+    """The trim's segment that a curve column feeds: 'module n' for w{n}_{j}, else 'main'
+    (the temperature grid, the all-zero curve and the main bits set the main code)."""
+    if column.startswith("w") and "_" in column:
+        return f"module {column[1:column.index('_')]}"
+    return "main"
+
+
 class CurveError(ValueError):
     """Block curves that are missing, garbled or non-finite; the message names the column or row."""
 
@@ -225,7 +233,7 @@ class Curves:
                 missing = [name for name in COLUMNS if name not in index]
                 if missing:
                     raise CurveError(
-                        f"{path}: missing column {missing[0]}"
+                        f"{segment_of(missing[0])}: {path}: missing column {missing[0]}"
                         + (f" (and {len(missing) - 1} more)" if len(missing) > 1 else "")
                     )
                 continue

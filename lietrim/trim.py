@@ -189,9 +189,9 @@ def trim(
         if centre is None:
             t_solve = cold
             notes.append(
-                f"module {n} on at {t_lo:g} C but its centre (g_{n} = {CENTRE}) lies below"
+                f"module {n} on at {t_lo:g} C but its centre (g_{n} of {CENTRE}) lies below"
                 f" the curves' cold end: weight solved at the cold end {cold:g} C,"
-                f" where g_{n} = {float(g[0]):.3f}"
+                f" where g_{n} is {float(g[0]):.3f}"
             )
         else:
             t_solve = centre

@@ -39,7 +39,9 @@ CURVE_GRID = (-55.0, 125.0, 5.0)
 SWEEP_GRID = (-40.0, 85.0, 5.0)
 SUPPLIES = (1.08, 1.2, 1.32)
 OUT_BIAS = 0.6  # the output pin's voltage during the trim and the sweeps, mid-compliance
-DRAW_CHECK_MAX_PCT = 1e-6
+# A new mismatch draw moves the output by about 1 %; solving the same circuit twice agrees
+# to the solver's tolerance (reltol = 1e-4, 0.01 %). Between the two lies the bar.
+DRAW_CHECK_MAX_PCT = 0.01
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 
@@ -91,12 +93,30 @@ class Bench:
         temps, iouts = [], []
         parts = [grid] + ([] if _on_grid(27.0, grid) else [(27.0, 27.0, 1.0)])
         for part in parts:
-            res = self.spice.dc_temp(*part, vectors=["vout#branch"])
+            res = self._dc(part, grid)
             temps.append(res["temp"])
             iouts.append(-res["vout#branch"])  # the output sinks current from the source
         temp, iout = np.concatenate(temps), np.concatenate(iouts)
         order = np.argsort(temp, kind="stable")
         return temp[order], iout[order]
+
+    def _dc(self, part, grid) -> dict[str, np.ndarray]:
+        """One temperature sweep. Its first operating point is solved from nothing (gmin and
+        source stepping, then a transient); a self-biased loop can defeat that at one
+        temperature and code. Then the same points are solved once more from another start:
+        a grid from its other end, the lone 27 C point by walking up from the grid's start
+        in 1 K steps. Each retry is printed; a second failure stops the bench."""
+        start, stop, step = part
+        try:
+            return self.spice.dc_temp(start, stop, step, vectors=["vout#branch"])
+        except SimError as exc:
+            why = str(exc)[:80].replace("=", ":")  # a note must not read as a figure
+            print(f"# sweep {start:g} to {stop:g} C did not start ({why}...); solved again from another start")
+        if start == stop:
+            res = self.spice.dc_temp(grid[0], start, 1.0, vectors=["vout#branch"])
+            return {k: v[-1:] for k, v in res.items()}
+        res = self.spice.dc_temp(stop, start, -step, vectors=["vout#branch"])
+        return {k: v[::-1] for k, v in res.items()}
 
     def curves(self) -> Curves:
         self.spice.alter_dc("Vsup", 1.2)

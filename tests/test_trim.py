@@ -29,92 +29,9 @@ from lietrim.curves import COLUMNS, HEADER, CurveError, Curves
 from lietrim.trim import TrimError, round_code, trim
 
 ROOT = Path(__file__).resolve().parents[1]
-K = 4.0
-TARGET = 20e-6
-R_SLOPE = 0.0085  # relative slope of r, 1/K
-GRID = np.arange(-55.0, 125.0 + 1e-9, 5.0)
-R27_NOMINAL = 2.0
-
-
-def r_of(t, r27, slope=R_SLOPE):
-    return r27 * np.exp(-slope * (np.asarray(t, dtype=float) - 27.0))
-
-
-def t_of(r, r27, slope=R_SLOPE):
-    """Temperature where r(T) equals r."""
-    return 27.0 - math.log(r / r27) / slope
-
-
-def g_of(n, t, r27, slope=R_SLOPE):
-    return np.clip(r_of(t, r27, slope) - n, 0.0, 1.0)
-
-
-def half_up(x):
-    return int(math.floor(x + 0.5))
-
-
-def build(r27=R27_NOMINAL, main=30.0, weights=(9, 11, 6, None), main27=None,
-          grid=GRID, u_flat=False, slope=R_SLOPE):
-    """Curves whose trim answers are `main` at the anchor, `weights` (None: module off at
-    -40 C, code 0), and `main27` at 27 C (default: main). Returns (curves, knots, u) where
-    knots maps each solve point's name to its temperature. u_flat: u constant, for cases
-    that stop before any weight; slope: r's relative slope, 1/K."""
-    main27 = main if main27 is None else main27
-
-    def g_of(n, t, r27):
-        return np.clip(r_of(t, r27, slope) - n, 0.0, 1.0)
-
-    def t_of_r(r):
-        return t_of(r, r27, slope)
-
-    top, cold = float(grid[-1]), float(grid[0])
-    main_units = (59.0 + main) / 18.0
-    knots = {}
-    s_points = []
-    floor1 = float(g_of(1, top, r27))
-    t1 = t_of_r(1.0 + floor1 + 0.05)
-    knots["T1"] = t1
-    anchor = min(t1 + 5.0, top)
-    knots["anchor"] = anchor
-    s_points.append((anchor, main_units))
-    held = []  # rounded weight codes of the modules above, as the trim holds them
-    main_held = (59.0 + half_up(main)) / 18.0
-    for n, w in enumerate(weights, start=1):
-        if w is None:
-            assert g_of(n, -40.0, r27) - g_of(n, top, r27) < 0.05, "module meant off is on"
-            held.append(0)
-            continue
-        assert g_of(n, -40.0, r27) - g_of(n, top, r27) >= 0.05, "module meant on is off"
-        tc = max(t_of_r(n + 0.5), cold)
-        if tc > top:  # past half-on at the top: the trim must stop here, no knot
-            continue
-        knots[f"module {n}"] = tc
-        s = main_held + sum(h / 32.0 * g_of(m, tc, r27) for m, h in enumerate(held, start=1))
-        s += w / 32.0 * g_of(n, tc, r27)
-        s_points.append((tc, s))
-        held.append(half_up(w))
-    s27 = (59.0 + main27) / 18.0
-    s27 += sum(h / 32.0 * g_of(m, 27.0, r27) for m, h in enumerate(held, start=1))
-    s_points.append((27.0, s27))
-    temps = np.array([p[0] for p in s_points])
-    u_knots = TARGET / (K * np.array([p[1] for p in s_points]))
-    if u_flat:
-        u = np.full(grid.shape, float(u_knots[0]))
-    else:
-        assert np.all(np.diff(np.sort(temps)) > 1.0), "two knots coincide"
-        poly = np.polynomial.Polynomial.fit(temps, u_knots, deg=len(temps) - 1)
-        u = poly(grid)
-    assert np.all(u > 0)
-    r = r_of(grid, r27, slope)
-    f = [u * np.clip(r - n, 0.0, 1.0) for n in range(1, 5)]
-    curves = Curves(
-        temp_c=grid,
-        i0=K * 59.0 / 18.0 * u,
-        m=[K * 2**k / 18.0 * u for k in range(6)],
-        w=[[K * 2**j / 32.0 * f[n] for j in range(5)] for n in range(4)],
-    )
-    return curves, knots, u
-
+sys.path.insert(0, str(ROOT / "tests" / "cases"))
+from synthetic import (GRID, K, R27_NOMINAL, R_SLOPE, TARGET, build, g_of,  # noqa: E402
+                       half_up, r_of, t_of)
 
 # ---- (1) the synthetic curve set with known codes
 

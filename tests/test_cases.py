@@ -1,0 +1,62 @@
+"""The trim procedure on the case files of tests/cases/, run as the product runs it:
+python3 -m lietrim.trim CSV. The files are written by tests/cases/synthetic.py from the
+model's equations; the first test checks that the committed files are that generator's
+output, so a case cannot drift from the codes it was designed with."""
+
+from __future__ import annotations
+
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases"
+sys.path.insert(0, str(CASES))
+import synthetic  # noqa: E402
+
+
+def run_trim(name: str) -> subprocess.CompletedProcess:
+    return subprocess.run([sys.executable, "-m", "lietrim.trim", str(CASES / f"{name}.csv")],
+                          cwd=ROOT, capture_output=True, text=True, timeout=60)
+
+
+def codes(stdout: str) -> dict[str, int]:
+    found = dict(re.findall(r"^(\w+_code) = (-?\d+)$", stdout, flags=re.M))
+    return {k: int(v) for k, v in found.items()}
+
+
+@pytest.mark.parametrize("name", sorted(synthetic.CASES))
+def test_case_file_is_the_generators_output(name):
+    assert (CASES / f"{name}.csv").read_text() == synthetic.case_text(name)
+
+
+def test_nominal_set_gives_its_designed_codes():
+    res = run_trim("nominal")
+    assert res.returncode == 0, res.stderr
+    assert codes(res.stdout) == {"main_code": 30, "w1_code": 9, "w2_code": 11,
+                                 "w3_code": 6, "w4_code": 0}
+
+
+def test_module_3_just_on_at_minus_40_is_trimmed_at_the_cold_end():
+    # r(-40 C) = 3.06: module 3 is on (g_3 = 0.06) but half-on only below -55 C
+    res = run_trim("module3_just_on_cold")
+    assert res.returncode == 0, res.stderr
+    assert codes(res.stdout) == {"main_code": 28, "w1_code": 10, "w2_code": 12,
+                                 "w3_code": 7, "w4_code": 0}
+    assert re.search(r"^# module 3 on at .* cold end -55 C", res.stdout, flags=re.M)
+
+
+@pytest.mark.parametrize("name, segment, words", [
+    ("reversed_slope", "module 2", "reversed sign"),
+    ("beyond_full_scale", "module 3", "beyond full scale"),
+    ("missing_curve", "module 3", "missing column w3_2"),
+])
+def test_bad_case_stops_naming_the_segment(name, segment, words):
+    res = run_trim(name)
+    assert res.returncode != 0
+    assert "_code" not in res.stdout  # no codes from a trim that stopped
+    assert f"trim failed: {segment}:" in res.stderr
+    assert words in res.stderr
