@@ -1,18 +1,8 @@
 """Tests of the trim procedure (lietrim/trim.py) and the block curves (lietrim/curves.py).
 
-The curves are generated here from the model's equations (Lietrim architecture, "Model"):
-    I_out = K*[main(c)*u + sum_n w_n*f_n],  main(c) = (59 + c)/18,  w_n = code_n/32,
-    f_n = clip(I_HTC - n*u, 0, u) = u*clip(r - n, 0, 1),  r = I_HTC/u = r27*exp(-0.0085*(T - 27)),
-K = 4, on the grid -55..125 C in 5 K steps. Since g_n = clip(r - n, 0, 1) does not depend
-on u, the temperatures where the trim solves each code follow from r alone, in closed form:
-    T1: r = 1.05 (g_1 rises 0.05 above a floor of 0), anchor T1 + 5 K (or the top),
-    centre of module n: r = n + 0.5 (or the cold end -55 C when that lies below it).
-u(T) is then placed so that, at each of those temperatures, the output with the designed
-codes is exactly the 20 uA target: u = target / (K*s), s = main(c) + sum_n w_n/32*g_n,
-and u between them is the smooth polynomial through those knots (a small positive TC in
-the nominal cases). The designed codes are therefore the procedure's exact answers,
-found here without any of trim.py's code; the trim works from the grid by linear
-interpolation and must recover them.
+The curve sets come from tests/cases/synthetic.py, which builds them from the model's
+equations with known codes (its docstring gives the equations); the trim works from the
+grid by linear interpolation and must recover those codes.
 """
 
 from __future__ import annotations

@@ -78,13 +78,13 @@ fs. Rows with temperatures are run at -40, 27 and 85 C at each corner; the worst
 | ltc_startup_not_zero | >= 0.3 uA | 0.91 uA | 0.74 uA | 1.14 uA | 0.90 uA | 0.92 uA | sim C |
 | htc_startup_settle | 20 us | 0 us | 0 us | 0 us | 0 us | 0 us | sim C |
 | htc_startup_not_zero | >= 0.1 uA | 1.44 uA | 1.47 uA | 1.41 uA | 1.60 uA | 1.28 uA | sim C |
-| main_trim_span_down: code 32 to 0 | >= 30 % | 35.2 % | 35.1 % | MDFH | MDSF | MDFS | sim C |
-| main_trim_span_up: code 32 to 63 | >= 30 % | 34.2 % | 34.1 % | MUFH | MUSF | MUFS | sim C |
-| main_trim_step_max | 1.3 % | 1.11 % | 1.11 % | MXFH | MXSF | MXFS | sim C |
-| main_trim_step_min | >= 0.7 % | 1.10 % | 1.09 % | MNFH | MNSF | MNFS | sim C |
+| main_trim_span_down: code 32 to 0 | >= 30 % | 35.2 % | 35.1 % | 35.1 % | 35.1 % | 35.2 % | sim C |
+| main_trim_span_up: code 32 to 63 | >= 30 % | 34.2 % | 34.1 % | 34.3 % | 34.1 % | 34.2 % | sim C |
+| main_trim_step_max | 1.3 % | 1.11 % | 1.11 % | 1.11 % | 1.10 % | 1.11 % | sim C |
+| main_trim_step_min | >= 0.7 % | 1.10 % | 1.09 % | 1.06 % | 1.10 % | 1.09 % | sim C |
 | model_agreement | 1 % | not built | | | | | |
-| ratio_hot (own): r at 65 C | >= 1.0 | RHTT | RHSS | RHFF | RHSF | RHFS | sim C |
-| ratio_cold (own): r at -40 C | <= 5.0 | RCTT | RCSS | RCFF | RCSF | RCFS | sim C |
+| ratio_hot (own): r at 65 C | >= 1.0 | 1.63 | 1.95 | 1.34 | 1.80 | 1.47 | sim C |
+| ratio_cold (own): r at -40 C | <= 5.0 | 3.27 | 3.79 | 2.80 | 3.50 | 3.05 | sim C |
 | trim_cold_end_w3 / _main (own) | 7 / 28 | 7 / 28 | | | | | sim tt |
 
 function_typ is held at tt only; the figures in brackets are the same trim at the other

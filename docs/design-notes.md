@@ -80,3 +80,16 @@ otherwise.
   by 4e-6 relative (tt) to 1.4e-5 (samples) from the first, and a bar of 1e-8 stopped every
   run. Cause: the solver's tolerance (reltol 1e-4), not a new draw. Fix: the bar is 0.01 %,
   between the solver's tolerance and the 1 % that a new mismatch draw moves the output.
+
+## Convergence of the whole IP (open)
+
+- **DC operating point at ss and fs.** The operating point of the whole IP does not
+  converge by gmin or source stepping at ss_cold and fs; ngspice then falls back to its
+  transient operating point, which converges, and every run so far finished that way
+  (trim bench at ss_cold and fs, about 13 CPU-min each). Tried without effect: rshunt,
+  gmin, the KLU solver, itl1, abstol. reltol 1e-3 lets source stepping finish, but it is
+  not the bench's tolerance and was not kept. Run in isolation, each of these converges:
+  ltc_source, htc_source, clip_module with weight_dac into diodes, weight_dac with
+  sum_mirror on ideal inputs. Only htc_source, clip modules, DACs and sum mirror together
+  fail; the node that does not settle is vdd_ip. Cause not found; it stays in
+  signoff/pending (dc_convergence).
