@@ -28,9 +28,42 @@ def codes(stdout: str) -> dict[str, int]:
     return {k: int(v) for k, v in found.items()}
 
 
+# The generator fits polynomials with numpy's linear algebra, whose last digits depend on the
+# numpy build; lines without numbers must match exactly, numbers to 1e-12 relative (the trim
+# reads them to far less: its solver works to 1e-4 of a code).
+REL = 1e-12
+
+
+def _split(text: str) -> list[tuple[str, list[float]]]:
+    rows = []
+    for line in text.splitlines():
+        if line.startswith("#") or line.startswith("temp_c"):
+            rows.append((line, []))
+        else:
+            rows.append(("", [float(v) for v in line.split(",")]))
+    return rows
+
+
 @pytest.mark.parametrize("name", sorted(synthetic.CASES))
 def test_case_file_is_the_generators_output(name):
-    assert (CASES / f"{name}.csv").read_text() == synthetic.case_text(name)
+    stored = _split((CASES / f"{name}.csv").read_text())
+    fresh = _split(synthetic.case_text(name))
+    assert len(stored) == len(fresh)
+    for n, ((s_text, s_vals), (f_text, f_vals)) in enumerate(zip(stored, fresh), start=1):
+        assert s_text == f_text, f"line {n}"
+        assert len(s_vals) == len(f_vals), f"line {n}"
+        assert s_vals == pytest.approx(f_vals, rel=REL, abs=0.0), f"line {n}"
+
+
+def test_case_check_sees_a_changed_value():
+    text = synthetic.case_text("nominal")
+    lines = text.splitlines()
+    vals = lines[2].split(",")
+    vals[1] = repr(float(vals[1]) * (1 + 1e-9))
+    lines[2] = ",".join(vals)
+    changed = _split("\n".join(lines))
+    fresh = _split(text)
+    assert changed[2][1] != pytest.approx(fresh[2][1], rel=REL, abs=0.0)
 
 
 def test_nominal_set_gives_its_designed_codes():
