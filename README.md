@@ -55,8 +55,9 @@ Every figure is **schematic** (ngspice 45, the kit's corner models, junction are
 wire loads on the nets between blocks); nothing is drawn or extracted yet, and there is no
 model yet. The runs that made them, on 2026-12-24, from the project's root:
 `signoff sim signoff/lietrim.toml BENCH --corner C --samples 0` for each bench and corner
-(runs "sim C"), and `signoff sim signoff/lietrim.toml trim --corner tt` with its 20
-mismatch samples (run "sim tt samples"). The CI run (`make test`) prints every figure again.
+(runs "sim C"), and the CI run of the same day, `make test` on a clean clone (`signoff run
+signoff/lietrim.toml`, run "CI"), which ran the trim bench at tt with its 20 mismatch samples.
+The CI run prints every figure again.
 Corners: tt; ss_cold (ss, 1.08 V, -40 C, res wcs); ff_hot (ff, 1.32 V, 85 C, res bcs); sf;
 fs. Rows with temperatures are run at -40, 27 and 85 C at each corner; the worst is given.
 
@@ -68,7 +69,7 @@ fs. Rows with temperatures are run at -40, 27 and 85 C at each corner; the worst
 | tempco_1v08 | 4 % | 1.50 % | 2.66 % | 0.58 % | 1.60 % | 1.77 % | sim C |
 | tempco_1v32 | 4 % | 0.78 % | 2.73 % | 0.74 % | 2.51 % | 1.21 % | sim C |
 | tempco_stretch (gates nothing) | 1.5 % | 1.11 % | 2.32 % | 0.41 % | 2.15 % | 1.53 % | sim C |
-| mismatch_retrimmed, 20 samples at tt | 3 % | **3.53 %, unmet** | | | | | sim tt samples |
+| mismatch_retrimmed, 20 samples at tt | 3 % | **3.53 %, unmet** | | | | | CI |
 | line: 1.08 to 1.32 V | 1 % | 0.72 % | 0.81 % | 0.68 % | 0.71 % | 0.77 % | sim C |
 | compliance: 0.4 to 0.9 V | 2 % | 0.58 % | 0.54 % | 0.66 % | 0.55 % | 0.93 % | sim C |
 | supply_current, 27 C, 1.2 V | 120 uA | 46.9 uA | | | | | sim tt |
@@ -88,11 +89,10 @@ fs. Rows with temperatures are run at -40, 27 and 85 C at each corner; the worst
 | trim_cold_end_w3 / _main (own) | 7 / 28 | 7 / 28 | | | | | sim tt |
 
 function_typ is held at tt only; the figures in brackets are the same trim at the other
-corners, where the locked row does not apply. The mismatch figure is the worst of the 13
-samples whose figures were read from the run "sim tt samples" (samples 2 and 9 missed the
-limit, at 3.53 % and 3.14 %); in that run, samples stopped on a draw check whose bar was too
-tight and one on an operating point (docs/design-notes.md, trim bench), both since fixed, so
-the CI run gives all 20. Start-up settling of 0 us means the loop was already within 1 % of
+corners, where the locked row does not apply. The mismatch figure is the worst of 20
+re-trimmed samples in the run "CI" (from 0.51 % to 3.53 %; samples 2 and 9 miss the limit,
+at 3.53 % and 3.14 %; sample 6 needed the trim bench's second start, docs/design-notes.md,
+trim bench). Start-up settling of 0 us means the loop was already within 1 % of
 its final value at the end of the supply ramp. The ratio window at the res crossings (ss
 with res bcs, ff with res wcs), run on the block bench benches/rt.sp in plain ngspice
 outside CI while sizing: r(65 C) 1.96 and 1.29, r(-40 C) 3.68 and 2.84.
