@@ -94,8 +94,10 @@ re-trimmed samples in the run "CI" (from 0.51 % to 3.53 %; samples 2 and 9 miss 
 at 3.53 % and 3.14 %; sample 6 needed the trim bench's second start, docs/design-notes.md,
 trim bench). Start-up settling of 0 us means the loop was already within 1 % of
 its final value at the end of the supply ramp. The ratio window at the res crossings (ss
-with res bcs, ff with res wcs), run on the block bench benches/rt.sp in plain ngspice
-outside CI while sizing: r(65 C) 1.96 and 1.29, r(-40 C) 3.68 and 2.84.
+with res bcs, ff with res wcs; schematic), run outside CI on 2026-12-24: the decks that
+`signoff sim signoff/lietrim.toml rt --corner ss_cold` and `--corner ff_hot` wrote for
+benches/rt.sp, with the cornerRES.lib section swapped, in plain ngspice: r(65 C) 1.97 and
+1.28, r(-40 C) 3.69 and 2.84 (run "crossings").
 
 Open items, each with its figure and reason, are listed in signoff/pending, which CI
 prints: the mismatch row, the model and its row, the datasheet, the drawn core, the layout
