@@ -2,11 +2,11 @@
 * wide-swing cascoded output (Lietrim architecture: "Leaf blocks", "Main trim", "Budgets").
 *
 * iref    u is pulled out of this pin by the low-TC source's cascoded NMOS sink; the block
-*         presents an 18-unit PMOS diode there (pin at VDD - Vsg, about 0.78 V at tt, 27 C).
-* main    main current into the summing node = u*(59 + c)/18, c = main5..main0 (main5 = MSB):
-*         a 59-unit leg always on plus binary legs of 1, 2, 4, 8, 16, 32 units; unit = u/18.
-*         At u = 1 uA that is 20 uA*(0.66 + 0.70c/63) at OUT: step 1/91 = 1.1 % of code 32,
-*         span -35 % / +34 % about code 32.
+*         presents a 20-unit PMOS diode there (pin at VDD - Vsg, about 0.78 V at tt, 27 C).
+* main    main current into the summing node = u*(59 + c)/20, c = main5..main0 (main5 = MSB):
+*         a 59-unit leg always on plus binary legs of 1, 2, 4, 8, 16, 32 units; unit = u/20.
+*         Step 1/91 = 1.1 % of code 32, span -35 % / +34 % about code 32. The 20-unit diode
+*         puts the typical die's trimmed code near 32 (18 units gave 21 at tt, 8 at ff_hot).
 * iw1..4  weight-DAC currents flow in and join the summing node through always-on NMOS pass
 *         devices; the pins sit near the node's voltage, 0.35..0.47 V with 5 uA at the node.
 * OUT     sinks K = 4 times the summing-node current (20 uA nominal, 5 uA at the node).
@@ -30,13 +30,13 @@
 * Sizes (PMOS unit W = 1u L = 8u, as = ad = W*0.34u, ps = pd = 2*(W + 0.34u) on every MOS):
 .subckt sum_mirror VDD VSS iref iw1 iw2 iw3 iw4 main0 main1 main2 main3 main4 main5 OUT
 
-* ---- PMOS input diode, 18 units, with its matched cascode
+* ---- PMOS input diode, 20 units, with its matched cascode
 * unit 1u/8u: long L for matching and output resistance; 55 nA a unit keeps Vsg near 0.5 V
 * at ss, -40 C, so iref stays at 0.56 V or more at 1.08 V with u up to 1.5 uA (limit 0.35 V)
-XMPD  xd   iref VDD VDD sg13_lv_pmos w=1u l=8u ng=1 m=18 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMPD  xd   iref VDD VDD sg13_lv_pmos w=1u l=8u ng=1 m=20 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 * cascode on the diode side too (1u/2u unit, same density as the legs' cascodes): the
-* diode's source-drain voltage equals the legs', so the 1:18 unit ratio holds
-XMPDC iref vcp  xd  VDD sg13_lv_pmos w=1u l=2u ng=1 m=18 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* diode's source-drain voltage equals the legs', so the 1:20 unit ratio holds
+XMPDC iref vcp  xd  VDD sg13_lv_pmos w=1u l=2u ng=1 m=20 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * ---- constant part: 59 units, always on, cascoded (1u/2u unit: enough gain, small area)
 XMP59 x59  iref VDD VDD sg13_lv_pmos w=1u l=8u ng=1 m=59 as=0.34p ad=0.34p ps=2.68u pd=2.68u
@@ -80,7 +80,7 @@ XMT3  iw3  VDD  sum VSS sg13_lv_nmos w=2u l=0.5u ng=1 m=1 as=0.68p ad=0.68p ps=4
 XMT4  iw4  VDD  sum VSS sg13_lv_nmos w=2u l=0.5u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * ---- cascode bias: vcn from one small NMOS diode, vcp from one small PMOS diode
-* 4-unit leg of the input mirror: u*4/18 = 0.22 uA into MNB (uncascoded, so it always conducts)
+* 4-unit leg of the input mirror: u*4/20 = 0.2 uA into MNB (uncascoded, so it always conducts)
 XMPB  vcn  iref VDD VDD sg13_lv_pmos w=1u l=8u ng=1 m=4  as=0.34p ad=0.34p ps=2.68u pd=2.68u
 * MNB 0.3u/11u (W/L 1/37): at 0.22 uA its Vgs is the cascodes' Vgs plus 0.16..0.25 V, so the
 * mirror devices MN1, MN2 sit at V_DS 0.16..0.25 V over the five corners and -40..85 C.

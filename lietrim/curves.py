@@ -10,11 +10,11 @@ superposition (Lietrim architecture, "Trim procedure"):
     m0..m5     output increase with main bit k alone on, A
     w1_0..w4_4 output increase with bit j of module n's weight alone on, A
 
-In the model's terms, I_out = K*[main(c)*u + sum_n w_n*f_n] with main(c) = (59 + c)/18 and
+In the model's terms, I_out = K*[main(c)*u + sum_n w_n*f_n] with main(c) = (59 + c)/20 and
 w_n = code_n/32, so
-    U(T)   = sum_k m_k / 63   = K*u/18     one main LSB in output units
+    U(T)   = sum_k m_k / 63   = K*u/20     one main LSB in output units
     F_n(T) = sum_j w_n_j / 31 = K*f_n/32   one weight LSB of module n
-    g_n(T) = F_n*32 / (U*18)  = f_n/u      module n's output relative to u
+    g_n(T) = F_n*32 / (U*20)  = f_n/u      module n's output relative to u
 
 CSV form: one header line, exactly the names in COLUMNS, then one row per temperature.
 Lines starting with '#' are comments and blank lines are skipped. When loading, the columns
@@ -37,10 +37,11 @@ N_MODULES = 4
 N_WEIGHT_BITS = 5  # wn_0..wn_4, wn_4 = MSB
 MAIN_FULL = 2**N_MAIN_BITS - 1  # 63
 WEIGHT_FULL = 2**N_WEIGHT_BITS - 1  # 31
-MAIN_OFFSET = 59  # main(c) = (59 + c)/18 of u
-MAIN_DIVISOR = 18
+MAIN_OFFSET = 59  # main(c) = (59 + c)/20 of u
+MAIN_DIVISOR = 20
 WEIGHT_DIVISOR = 32  # w_n = code/32
 MIN_POINTS = 3
+GRID_TOL = 1e-6  # C
 
 MAIN_COLUMNS = tuple(f"m{k}" for k in range(N_MAIN_BITS))
 WEIGHT_COLUMNS = tuple(
@@ -79,6 +80,7 @@ class Curves:
     i0: np.ndarray
     m: np.ndarray
     w: np.ndarray
+    divisor: float = MAIN_DIVISOR  # input diode units of the main trim that made the curves
 
     def __post_init__(self) -> None:
         try:
@@ -152,10 +154,24 @@ class Curves:
             )
         return float(np.interp(temp, self.temp_c, values))
 
+    def index_of(self, temp: float) -> int:
+        """The index of the grid point at temp (C); CurveError if the grid has no such point."""
+        hits = np.flatnonzero(np.abs(self.temp_c - temp) < GRID_TOL)
+        if hits.size != 1:
+            raise CurveError(f"the grid has no point at {temp:g} C")
+        return int(hits[0])
+
+    def window(self, t_lo: float, t_hi: float) -> "Curves":
+        """The curves cut to t_lo..t_hi (C), both of which must be grid points."""
+        lo, hi = self.index_of(t_lo), self.index_of(t_hi)
+        keep = slice(lo, hi + 1)
+        return Curves(temp_c=self.temp_c[keep], i0=self.i0[keep], m=self.m[:, keep],
+                      w=self.w[:, :, keep], divisor=self.divisor)
+
     # ---- derived curves
 
     def U(self) -> np.ndarray:
-        """One main LSB in output units: sum_k m_k / 63 (= K*u/18), A."""
+        """One main LSB in output units: sum_k m_k / 63 (= K*u/20), A."""
         return self.m.sum(axis=0) / MAIN_FULL
 
     def F(self, n: int) -> np.ndarray:
@@ -164,7 +180,7 @@ class Curves:
         return self.w[n - 1].sum(axis=0) / WEIGHT_FULL
 
     def g(self, n: int) -> np.ndarray:
-        """Module n's output relative to u: g_n = f_n/u = F_n*32/(U*18)."""
+        """Module n's output relative to u: g_n = f_n/u = F_n*32/(U*20)."""
         n = _module_index(n)
         unit = self.U()
         bad = np.flatnonzero(unit <= 0)
@@ -174,7 +190,7 @@ class Curves:
                 f"columns m0..m5: main LSB U = {unit[i]!r} A is not positive at data row {i + 1}"
                 f" (temp_c = {self.temp_c[i]!r}); g_{n} is undefined"
             )
-        return self.F(n) * WEIGHT_DIVISOR / (unit * MAIN_DIVISOR)
+        return self.F(n) * WEIGHT_DIVISOR / (unit * self.divisor)
 
     def predict(self, main_code: int, weight_codes: Sequence[int]) -> np.ndarray:
         """Output current over the grid (A) for the given codes, by superposition of the

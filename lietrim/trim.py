@@ -1,56 +1,62 @@
-"""Lietrim's trim procedure (Lietrim architecture, "Trim procedure"; Design review of the
-Lietrim plan, R3, R7, R8).
+"""Lietrim's trim procedure: one die's block curves at 1.2 V in, its 26 code bits out.
 
-From the block curves of one corner or mismatch sample at 1.2 V (lietrim.curves):
+We work only inside the range that a production tester reaches (-40 to 85 C), where
+27 C is a simulated point of the curves. Steps 1 to 3 follow the specification's
+procedure, hot to cold, and step 4 polishes their codes jointly:
 
-1. T1, module 1's turn-on: the highest temperature where g_1 = f_1/u rises 0.05 above its
-   own hot-end floor (g_1 at the curves' top), interpolated linearly between grid points.
-2. Main code: c unrounded from i0 + c*U = target at Ta = T1 + 5 K, all weights 0
-   (Ta = the curves' top where T1 + 5 K lies beyond it, with a note).
-3. For n = 1..4, hot to cold: the weight that brings the output to the target at module
-   n's centre Tc_n (g_n = 0.5), with the main code and the weights above it set (their
-   actual bits). A module still off at the cold end of the range gets code 0 (note); one
-   on there whose centre lies below the curves' cold end is solved at the cold end (note);
-   one already past half-on at the curves' top stops the trim.
-4. The main code again for 27 C nearest the target, weights held; it may move 3 codes.
+1. Main code and module 1. Module 1 off at 85 C: its turn-on T1 is the highest
+   temperature where g_1 stands 0.05 above its floor, the main code puts the output on
+   target at min(T1 + 5 K, 85 C) with every weight 0, and w1 is set where g_1 = 1/2.
+   Module 1 already on at 85 C: the main code and w1 are solved together at 85 C and
+   where g_1 = (g_1(85 C) + 1)/2, the centre of its gain region inside the range.
+2. Every further module that is on at -40 C, but not the coldest such module, gets the
+   weight that puts the output on target where its g = 1/2, the weights above it held.
+3. The coldest module that is on at -40 C gets the code of least worst deviation over
+   its own span, from its turn-on down to -40 C. Modules off at -40 C keep 0.
+4. The main code and the on modules' weights, each within 3 codes of steps 1 to 3: of
+   the combinations that hold 27 C within 0.8 % of target, the one with the least worst
+   deviation over the range (ties broken as in `polish`).
 
-Every code is solved unrounded, checked (main in -0.5..63.5, weights in -0.5..31.5) and
-only then rounded; a failed check raises TrimError naming the segment. Bad curves raise
-CurveError. Both are ValueError subclasses.
-
-CLI: python3 -m lietrim.trim CURVES.csv
+Codes solved at a point are checked unrounded (a weight below -0.5 LSB is a slope of
+reversed sign), then rounded half up and clamped. After step 4 a code at a bound that
+still costs more than 0.1 % while the worst exceeds 1.5 % stops the trim as well.
 """
 
 from __future__ import annotations
 
 import dataclasses
+import itertools
 import math
 import sys
 from typing import Sequence
 
 import numpy as np
 
-from lietrim.curves import (
-    MAIN_FULL,
-    N_MODULES,
-    WEIGHT_FULL,
-    CurveError,
-    Curves,
-)
+from lietrim.curves import MAIN_FULL, N_MODULES, WEIGHT_FULL, CurveError, Curves
 
 TARGET_A = 20e-6
-T_RANGE_C = (-40.0, 85.0)
-T_ROOM_C = 27.0  # step 4 re-picks the main code here
-TURN_ON_RISE = 0.05  # g_1 above its hot-end floor marks T1 (Design review, R7)
-ANCHOR_OFFSET_K = 5.0  # the main code is set at T1 + 5 K
-CENTRE = 0.5  # g_n at the centre of module n's gain region
-OFF_RISE = 0.05  # below this rise above the floor at the range's cold end: module off
-ROUND_MARGIN = 0.5  # a code may lie half an LSB outside its range before rounding
-MAX_MAIN_MOVE = 3  # step 4 may move the main code this many codes
+T_COLD_C = -40.0
+T_HOT_C = 85.0
+T_ROOM_C = 27.0
+
+# A module's floor is its output with the input held off. The trim does not see that
+# current on a tester, so it takes the leakage bound of the module budget, 1 % of u.
+FLOOR = 0.01
+TURN_ON_RISE = 0.05
+ANCHOR_OFFSET_K = 5.0
+CENTRE = 0.5
+SATURATED = 0.95
+ROUND_MARGIN = 0.5
+
+POLISH_CODES = 3
+ROOM_WINDOW_PCT = 0.8
+TIE_PCT = 0.02
+BOUND_GAIN_PCT = 0.1
+BOUND_WORST_PCT = 1.5
 
 
 class TrimError(ValueError):
-    """The trim stopped; segment names where ("main", "module 2", "main at 27 C", ...)."""
+    """The trim stopped; segment says where ("main", "module 2", "curves", "step 4")."""
 
     def __init__(self, segment: str, message: str) -> None:
         super().__init__(f"{segment}: {message}")
@@ -59,202 +65,340 @@ class TrimError(ValueError):
 
 
 @dataclasses.dataclass(frozen=True)
-class TrimResult:
-    """Codes and how they were found. Temperatures in C; unrounded values in LSB.
-
-    main_code is the final code (step 4); main_code_anchor is step 2's. For a module that
-    is off at the cold end of the range, weights_unrounded and solve_temps_c hold None.
-    solve_temps_c[n-1] is where module n's weight was solved: its centre, or the curves'
-    cold end (case c, with a note).
-    """
+class Polish:
+    """The outcome of step 4: codes and their predicted figures (percent of target,
+    tempco against the predicted 27 C value)."""
 
     main_code: int
-    weight_codes: tuple[int, int, int, int]
-    main_code_anchor: int
+    weight_codes: tuple[int, ...]
+    worst_pct: float
+    tempco_pct: float
+    room_err_pct: float
+
+
+@dataclasses.dataclass(frozen=True)
+class TrimResult:
+    """Codes, the first pass that step 4 started from, and where each code was solved.
+
+    Unrounded values are None where a code was chosen from a set rather than solved at
+    a point. Temperatures in C; t1_c is None when module 1 is on at 85 C."""
+
+    main_code: int
+    weight_codes: tuple[int, ...]
+    first_main: int
+    first_weights: tuple[int, ...]
     main_unrounded: float
-    main27_unrounded: float
     weights_unrounded: tuple[float | None, ...]
-    t1_c: float
+    t1_c: float | None
     anchor_c: float
     solve_temps_c: tuple[float | None, ...]
+    coldest: int
+    first_worst_pct: float
+    worst_pct: float
+    tempco_pct: float
+    room_err_pct: float
     notes: tuple[str, ...]
 
 
 def round_code(x: float) -> int:
-    """Round half up (not Python's half to even): 2.5 -> 3, -0.5 -> 0."""
+    """Round half up: 2.5 -> 3, -0.5 -> 0 (Python's round goes to even)."""
     return int(math.floor(x + 0.5))
 
 
+def checked_code(segment: str, value: float, full: int, what: str) -> int:
+    """An unrounded code checked against -0.5..full + 0.5, rounded half up, then clamped
+    (31.5 rounds to 32, which five bits would write as 0)."""
+    if not math.isfinite(value):
+        raise TrimError(segment, f"{what} is not finite ({value!r})")
+    if value < -ROUND_MARGIN:
+        raise TrimError(segment, f"{what} {value:.2f} LSB below -{ROUND_MARGIN} LSB"
+                                 " (slope of reversed sign)")
+    if value > full + ROUND_MARGIN:
+        raise TrimError(segment, f"{what} {value:.2f} LSB above {full + ROUND_MARGIN} LSB"
+                                 " (beyond full scale)")
+    return min(max(round_code(value), 0), full)
+
+
 def hottest_rise(temp_c: np.ndarray, y: np.ndarray, level: float) -> float | None:
-    """The highest temperature where y rises to `level`, scanning from the hot end down,
-    interpolated linearly between grid points. y at the top must lie below level.
-    None if y never reaches level."""
+    """The highest temperature where y reaches level, scanning down from the hot end and
+    interpolating linearly; None if it never does. y at the hot end must lie below."""
     if not y[-1] < level:
         raise ValueError("the curve must start below the level at the hot end")
     for i in range(len(temp_c) - 2, -1, -1):
         if y[i] >= level:
-            # y[i] >= level > y[i + 1]: the crossing lies in [temp_c[i], temp_c[i + 1])
-            return float(
-                temp_c[i] + (level - y[i]) * (temp_c[i + 1] - temp_c[i]) / (y[i + 1] - y[i])
-            )
+            return float(temp_c[i] + (level - y[i]) * (temp_c[i + 1] - temp_c[i])
+                         / (y[i + 1] - y[i]))
     return None
 
 
-def _check_code(segment: str, value: float, full: int, what: str) -> int:
-    if not math.isfinite(value):
-        raise TrimError(segment, f"{what} is not finite ({value!r})")
-    if value < -ROUND_MARGIN:
-        raise TrimError(
-            segment,
-            f"{what} {value:.2f} LSB below -{ROUND_MARGIN} LSB (slope of reversed sign)",
-        )
-    if value > full + ROUND_MARGIN:
-        raise TrimError(
-            segment,
-            f"{what} {value:.2f} LSB above {full + ROUND_MARGIN} LSB (beyond full scale)",
-        )
-    return round_code(value)
+def deviation_pct(out: np.ndarray, target: float) -> np.ndarray:
+    return np.abs(out - target) / target * 100.0
 
 
-def trim(
-    curves: Curves,
-    target: float = TARGET_A,
-    t_range: Sequence[float] = T_RANGE_C,
-) -> TrimResult:
-    """Run the trim procedure on one sample's block curves; see the module's docstring."""
+def polish(curves: Curves, main_code: int, weight_codes: Sequence[int], modules_on: Sequence[int],
+           target: float = TARGET_A, descending: bool = False) -> Polish:
+    """Step 4 on curves cut to the range. Candidates: the main code and the weights of
+    modules_on, each within POLISH_CODES of the given codes; other modules keep theirs.
+    Among those holding 27 C within ROOM_WINDOW_PCT, worsts within TIE_PCT of the least
+    tie, and the tie goes in turn to the least deviation from the predicted 27 C value,
+    the smaller second-worst point, the nearer 27 C value, the smaller code change and
+    the lower codes. `descending` enumerates the candidates the other way round, so a
+    test can show that the order decides nothing."""
+    room = curves.index_of(T_ROOM_C)
+    start = (int(main_code),) + tuple(int(c) for c in weight_codes)
+    ranges = [_near(start[0], MAIN_FULL)]
+    for n in range(1, N_MODULES + 1):
+        ranges.append(_near(start[n], WEIGHT_FULL) if n in modules_on else [start[n]])
+    if descending:
+        ranges = [r[::-1] for r in ranges]
+
+    best_key, best = None, None
+    rows = []
+    for combo in itertools.product(*ranges):
+        out = curves.predict(combo[0], combo[1:])
+        room_err = (out[room] - target) / target * 100.0
+        if abs(room_err) > ROOM_WINDOW_PCT:
+            continue
+        dev = np.sort(deviation_pct(out, target))[::-1]
+        tempco = float(np.max(np.abs(out - out[room])) / out[room] * 100.0)
+        change = sum(abs(a - b) for a, b in zip(combo, start))
+        rows.append((float(dev[0]), tempco, float(dev[1]), abs(room_err), change, combo, room_err))
+    if not rows:
+        raise TrimError("step 4", f"no main code and weights within {POLISH_CODES} codes of"
+                                  f" steps 1 to 3 hold {T_ROOM_C:g} C within"
+                                  f" {ROOM_WINDOW_PCT} % of target")
+    least = min(r[0] for r in rows)
+    for row in rows:
+        if row[0] > least + TIE_PCT:
+            continue
+        key = row[1:6]
+        if best_key is None or key < best_key:
+            best_key, best = key, row
+    worst, tempco, _, _, _, combo, room_err = best
+    return Polish(main_code=combo[0], weight_codes=tuple(combo[1:]), worst_pct=worst,
+                  tempco_pct=tempco, room_err_pct=room_err)
+
+
+def _near(code: int, full: int) -> list[int]:
+    return list(range(max(code - POLISH_CODES, 0), min(code + POLISH_CODES, full) + 1))
+
+
+def check_bounds(curves: Curves, result: Polish, modules_on: Sequence[int],
+                 target: float = TARGET_A) -> None:
+    """Stop where a code sits at a bound, one code past it would lower the predicted worst
+    by more than BOUND_GAIN_PCT, and the worst exceeds BOUND_WORST_PCT: a reversed slope or
+    a saturated weight that no bounded choice can show."""
+    if result.worst_pct <= BOUND_WORST_PCT:
+        return
+    out = curves.predict(result.main_code, result.weight_codes)
+    steps = [("main", "main code", result.main_code, MAIN_FULL, curves.U())]
+    for n in modules_on:
+        steps.append((f"module {n}", "weight", result.weight_codes[n - 1], WEIGHT_FULL,
+                      curves.F(n)))
+    for segment, what, code, full, lsb in steps:
+        for bound, sign in ((0, -1.0), (full, 1.0)):
+            if code != bound:
+                continue
+            past = float(np.max(deviation_pct(out + sign * lsb, target)))
+            if result.worst_pct - past > BOUND_GAIN_PCT:
+                kind = "slope of reversed sign" if sign < 0 else "beyond full scale"
+                raise TrimError(segment, f"{what} at its bound {bound} leaves a worst deviation"
+                                         f" of {result.worst_pct:.2f} %; one code past it would"
+                                         f" give {past:.2f} % ({kind})")
+
+
+def trim(curves: Curves, target: float = TARGET_A) -> TrimResult:
+    """Run the trim procedure on one die's block curves (see the module's docstring)."""
     if not isinstance(curves, Curves):
         raise TypeError(f"curves must be a Curves, got {type(curves).__name__}")
     if not (math.isfinite(target) and target > 0):
         raise ValueError(f"target {target!r} must be finite and positive")
-    t_lo, t_hi = (float(t) for t in t_range)
-    if not (math.isfinite(t_lo) and math.isfinite(t_hi) and t_lo < t_hi):
-        raise ValueError(f"t_range {tuple(t_range)!r} must be two finite, ascending temperatures")
+    try:
+        curves = curves.window(T_COLD_C, T_HOT_C)
+        curves.index_of(T_ROOM_C)
+    except CurveError as exc:
+        raise TrimError("curves", str(exc)) from None
     temp = curves.temp_c
-    top, cold = curves.t_max, curves.t_min
-    for t_need in (t_lo, t_hi, T_ROOM_C):
-        if not cold <= t_need <= top:
-            raise TrimError(
-                "curves",
-                f"grid {cold:g} to {top:g} C does not reach {t_need:g} C"
-                f" (range {t_lo:g} to {t_hi:g} C and {T_ROOM_C:g} C needed)",
-            )
     notes: list[str] = []
-    unit = curves.U()  # raises CurveError through g() below if not positive
     gains = [curves.g(n) for n in range(1, N_MODULES + 1)]
+    on_level = FLOOR + TURN_ON_RISE
 
-    # 1. T1: module 1's turn-on, above its own hot-end floor.
-    g1 = gains[0]
-    floor1 = float(g1[-1])
-    t1 = hottest_rise(temp, g1, floor1 + TURN_ON_RISE)
-    if t1 is None:
-        raise TrimError(
-            "module 1",
-            f"off everywhere: g_1 never rises {TURN_ON_RISE} above its hot-end floor"
-            f" {floor1:.3f} (largest {float(np.max(g1)):.3f}), so T1 is undefined",
-        )
+    modules_on = [n for n in range(1, N_MODULES + 1) if gains[n - 1][0] >= on_level]
+    if not modules_on or modules_on != list(range(1, len(modules_on) + 1)):
+        raise TrimError("module 1" if 1 not in modules_on else "curves",
+                        f"modules on at {T_COLD_C:g} C are {modules_on or 'none'}; they must"
+                        " start with module 1 and follow one another")
+    coldest = modules_on[-1]
+    for n in range(coldest + 1, N_MODULES + 1):
+        notes.append(f"module {n} off at {T_COLD_C:g} C (g_{n} {gains[n - 1][0]:.3f}): code 0")
 
-    # 2. Main code at Ta = T1 + 5 K, all weights 0.
-    anchor = t1 + ANCHOR_OFFSET_K
-    if anchor > top:
-        notes.append(
-            f"main code set at the curves' top {top:g} C: T1 + {ANCHOR_OFFSET_K:g} K ="
-            f" {anchor:.2f} C lies beyond it"
-        )
-        anchor = top
-    main_unrounded = (target - curves.at(curves.i0, anchor)) / curves.at(unit, anchor)
-    main_code = _check_code("main", main_unrounded, MAIN_FULL, "main code")
-
-    # 3. Weights, module 1 to 4, hot to cold.
     codes = [0] * N_MODULES
-    weights_unrounded: list[float | None] = [None] * N_MODULES
-    solve_temps: list[float | None] = [None] * N_MODULES
-    for n in range(1, N_MODULES + 1):
-        seg = f"module {n}"
-        g = gains[n - 1]
-        floor = float(g[-1])
-        if floor >= CENTRE:
-            raise TrimError(
-                seg,
-                f"centre beyond the curves' hot end: g_{n} = {floor:.3f} at {top:g} C,"
-                f" already past half-on",
-            )
-        rise_cold = curves.at(g, t_lo) - floor
-        if rise_cold < OFF_RISE:
-            notes.append(
-                f"module {n} off at {t_lo:g} C (g_{n} rises {rise_cold:.3f} above its"
-                f" hot-end floor, below {OFF_RISE}): code 0"
-            )
-            continue
-        centre = hottest_rise(temp, g, CENTRE)
-        if centre is None:
-            t_solve = cold
-            notes.append(
-                f"module {n} on at {t_lo:g} C but its centre (g_{n} of {CENTRE}) lies below"
-                f" the curves' cold end: weight solved at the cold end {cold:g} C,"
-                f" where g_{n} is {float(g[0]):.3f}"
-            )
-        else:
-            t_solve = centre
-        base = curves.at(curves.predict(main_code, codes), t_solve)
-        lsb = curves.at(curves.F(n), t_solve)
-        if not lsb > 0:
-            raise TrimError(seg, f"no weight gain at {t_solve:.2f} C (F_{n} = {lsb!r} A)")
-        w = (target - base) / lsb
-        codes[n - 1] = _check_code(seg, w, WEIGHT_FULL, "weight")
-        weights_unrounded[n - 1] = w
-        solve_temps[n - 1] = t_solve
+    unrounded: list[float | None] = [None] * N_MODULES
+    solved_at: list[float | None] = [None] * N_MODULES
 
-    # 4. Main code again for 27 C, weights held (actual bits).
-    seg = f"main at {T_ROOM_C:g} C"
-    held = curves.at(curves.predict(0, codes), T_ROOM_C)
-    main27_unrounded = (target - held) / curves.at(unit, T_ROOM_C)
-    rounded27 = _check_code(seg, main27_unrounded, MAIN_FULL, "main code")
-    # Nearest the target by the actual bits: the rounded code or a neighbour (the main
-    # DAC's steps are not all equal, so the rounded continuous solution can miss by one).
-    best, best_err = None, math.inf
-    for c in (rounded27, rounded27 - 1, rounded27 + 1):
-        if 0 <= c <= MAIN_FULL:
-            err = abs(curves.at(curves.predict(c, codes), T_ROOM_C) - target)
-            if err < best_err:
-                best, best_err = c, err
-    if best != rounded27:
-        notes.append(
-            f"main code at {T_ROOM_C:g} C: {best} by the actual bits, nearer the target"
-            f" than the rounded {rounded27}"
-        )
-    if abs(best - main_code) > MAX_MAIN_MOVE:
-        raise TrimError(
-            seg,
-            f"code {best} moves {best - main_code:+d} codes from {main_code} set at"
-            f" {anchor:.2f} C, more than {MAX_MAIN_MOVE}",
-        )
+    # 1. main code and module 1
+    g1 = gains[0]
+    g1_hot = float(g1[-1])
+    if g1_hot >= SATURATED:
+        raise TrimError("module 1", f"saturated at {T_HOT_C:g} C (g_1 {g1_hot:.3f})")
+    if g1_hot < on_level:
+        t1 = hottest_rise(temp, g1, on_level)
+        anchor = min(t1 + ANCHOR_OFFSET_K, T_HOT_C)
+        main_unrounded = (target - curves.at(curves.i0, anchor)) / curves.at(curves.U(), anchor)
+        main = checked_code("main", main_unrounded, MAIN_FULL, "main code")
+        if coldest > 1:
+            t_centre = _centre(temp, g1, CENTRE, 1)
+            unrounded[0] = _solve_weight(curves, main, codes, 1, t_centre, target)
+            codes[0] = checked_code("module 1", unrounded[0], WEIGHT_FULL, "weight")
+            solved_at[0] = t_centre
+    else:
+        t1 = None
+        anchor = T_HOT_C
+        if coldest > 1:
+            level = (g1_hot + 1.0) / 2.0
+            t_centre = _centre(temp, g1, level, 1)
+            main_unrounded, unrounded[0] = _solve_pair(curves, anchor, t_centre, target)
+            main = checked_code("main", main_unrounded, MAIN_FULL, "main code")
+            codes[0] = checked_code("module 1", unrounded[0], WEIGHT_FULL, "weight")
+            solved_at[0] = t_centre
+            notes.append(f"module 1 on at {T_HOT_C:g} C (g_1 {g1_hot:.3f}): main code and w1"
+                         f" solved together at {T_HOT_C:g} C and at {t_centre:.1f} C,"
+                         f" where g_1 reaches {level:.3f}")
+        else:
+            main_unrounded = math.nan
+            main = 0
+
+    # 2. the modules between module 1 and the coldest
+    for n in range(2, coldest):
+        t_centre = _centre(temp, gains[n - 1], CENTRE, n)
+        unrounded[n - 1] = _solve_weight(curves, main, codes, n, t_centre, target)
+        codes[n - 1] = checked_code(f"module {n}", unrounded[n - 1], WEIGHT_FULL, "weight")
+        solved_at[n - 1] = t_centre
+
+    # 3. the coldest module on at -40 C, by least worst deviation over its span
+    g = gains[coldest - 1]
+    if g[-1] >= on_level:
+        t_on = T_HOT_C
+    else:
+        t_on = hottest_rise(temp, g, on_level)
+    span = temp <= t_on
+    if coldest == 1 and g1_hot >= on_level:
+        main, codes[0], main_unrounded = _coldest_with_main(curves, span, target)
+    else:
+        codes[coldest - 1] = _least_worst(curves, main, codes, coldest, span, target)
+    t_centre = hottest_rise(temp, g, CENTRE) if g[-1] < CENTRE else None
+    where = (f"its centre at {t_centre:.1f} C" if t_centre is not None
+             else f"its centre below {T_COLD_C:g} C")
+    notes.append(f"module {coldest}, the coldest on at {T_COLD_C:g} C, {where}: code"
+                 f" {codes[coldest - 1]} of least worst deviation from {t_on:.1f} C down to"
+                 f" {T_COLD_C:g} C")
+    solved_at[coldest - 1] = None
+
+    first_main, first_weights = main, tuple(codes)
+    first_worst = float(np.max(deviation_pct(curves.predict(main, codes), target)))
+
+    # 4. joint polish, then the bound check
+    result = polish(curves, main, codes, modules_on, target)
+    check_bounds(curves, result, modules_on, target)
     return TrimResult(
-        main_code=best,
-        weight_codes=tuple(codes),
-        main_code_anchor=main_code,
+        main_code=result.main_code,
+        weight_codes=result.weight_codes,
+        first_main=first_main,
+        first_weights=first_weights,
         main_unrounded=float(main_unrounded),
-        main27_unrounded=float(main27_unrounded),
-        weights_unrounded=tuple(weights_unrounded),
-        t1_c=float(t1),
+        weights_unrounded=tuple(unrounded),
+        t1_c=t1,
         anchor_c=float(anchor),
-        solve_temps_c=tuple(solve_temps),
+        solve_temps_c=tuple(solved_at),
+        coldest=coldest,
+        first_worst_pct=first_worst,
+        worst_pct=result.worst_pct,
+        tempco_pct=result.tempco_pct,
+        room_err_pct=result.room_err_pct,
         notes=tuple(notes),
     )
 
 
+def _centre(temp: np.ndarray, g: np.ndarray, level: float, n: int) -> float:
+    if g[-1] >= level:
+        raise TrimError(f"module {n}", f"past g_{n} = {level:.3f} already at {T_HOT_C:g} C"
+                                       f" (g_{n} {g[-1]:.3f}): its centre lies above the range")
+    t = hottest_rise(temp, g, level)
+    if t is None:
+        raise TrimError(f"module {n}", f"g_{n} never reaches {level:.3f} inside the range"
+                                       f" (largest {float(np.max(g)):.3f}), though a colder"
+                                       " module is on")
+    return t
+
+
+def _solve_weight(curves: Curves, main: int, codes: Sequence[int], n: int, t: float,
+                  target: float) -> float:
+    base = curves.at(curves.predict(main, codes), t)
+    lsb = curves.at(curves.F(n), t)
+    if not lsb > 0:
+        raise TrimError(f"module {n}", f"no weight gain at {t:.1f} C (F_{n} {lsb!r} A)")
+    return (target - base) / lsb
+
+
+def _solve_pair(curves: Curves, t_hot: float, t_centre: float, target: float) -> tuple[float, float]:
+    """Main code and w1 that put the output on target at both temperatures."""
+    rows, rhs = [], []
+    for t in (t_hot, t_centre):
+        rows.append([curves.at(curves.U(), t), curves.at(curves.F(1), t)])
+        rhs.append(target - curves.at(curves.i0, t))
+    matrix = np.array(rows)
+    if abs(np.linalg.det(matrix)) < 1e-6 * abs(matrix[0, 0] * matrix[1, 1]):
+        raise TrimError("module 1", f"main code and w1 cannot be told apart at {t_hot:g} and"
+                                    f" {t_centre:.1f} C")
+    main, w1 = np.linalg.solve(matrix, np.array(rhs))
+    return float(main), float(w1)
+
+
+def _least_worst(curves: Curves, main: int, codes: Sequence[int], n: int, span: np.ndarray,
+                 target: float) -> int:
+    trial = list(codes)
+    worsts = []
+    for code in range(WEIGHT_FULL + 1):
+        trial[n - 1] = code
+        worsts.append(float(np.max(deviation_pct(curves.predict(main, trial)[span], target))))
+    return int(np.argmin(worsts))
+
+
+def _coldest_with_main(curves: Curves, span: np.ndarray, target: float) -> tuple[int, int, float]:
+    """Module 1 alone on, and on at 85 C: for each w1 the main code that holds 85 C, and
+    the pair of least worst deviation over module 1's span."""
+    best = None
+    for w1 in range(WEIGHT_FULL + 1):
+        codes = [w1, 0, 0, 0]
+        held = curves.predict(0, codes)[-1]
+        main_unrounded = (target - held) / curves.U()[-1]
+        if not -ROUND_MARGIN <= main_unrounded <= MAIN_FULL + ROUND_MARGIN:
+            continue
+        main = checked_code("main", main_unrounded, MAIN_FULL, "main code")
+        worst = float(np.max(deviation_pct(curves.predict(main, codes)[span], target)))
+        if best is None or worst < best[0]:
+            best = (worst, main, w1, main_unrounded)
+    if best is None:
+        raise TrimError("main", f"no w1 lets the main code hold {T_HOT_C:g} C inside 0..63")
+    return best[1], best[2], best[3]
+
+
 def format_result(result: TrimResult) -> str:
-    """The CLI's text: 'main_code = N', 'wn_code = N', then '# ' lines (notes, anchors)."""
+    """The CLI's text: 'main_code = N', 'wn_code = N', the predicted worst, then '# ' lines."""
     lines = [f"main_code = {result.main_code}"]
     lines += [f"w{n}_code = {code}" for n, code in enumerate(result.weight_codes, start=1)]
+    lines.append(f"predicted_worst_pct = {result.worst_pct:.4f}")
     lines += [f"# {note}" for note in result.notes]
-    lines.append(
-        f"# T1 {result.t1_c:.2f} C; main {result.main_unrounded:.3f} unrounded at"
-        f" {result.anchor_c:.2f} C, code {result.main_code_anchor}; main"
-        f" {result.main27_unrounded:.3f} unrounded at {T_ROOM_C:g} C, code {result.main_code}"
-    )
+    t1 = "on at 85 C" if result.t1_c is None else f"T1 {result.t1_c:.1f} C"
+    lines.append(f"# module 1 {t1}; main {result.main_unrounded:.3f} unrounded at"
+                 f" {result.anchor_c:.1f} C")
     for n, (w, t) in enumerate(zip(result.weights_unrounded, result.solve_temps_c), start=1):
         if w is not None:
-            lines.append(f"# module {n}: weight {w:.3f} unrounded at {t:.2f} C")
+            lines.append(f"# module {n}: weight {w:.3f} unrounded at {t:.1f} C")
+    first = "/".join(str(c) for c in (result.first_main,) + result.first_weights)
+    lines.append(f"# steps 1 to 3: codes {first}, worst {result.first_worst_pct:.3f} %;"
+                 f" step 4: worst {result.worst_pct:.3f} %, tempco {result.tempco_pct:.3f} %,"
+                 f" 27 C {result.room_err_pct:+.3f} %")
     return "\n".join(lines)
 
 
@@ -265,7 +409,7 @@ def main(argv: Sequence[str] | None = None) -> int:
         return 2
     try:
         result = trim(Curves.load(args[0]))
-    except ValueError as exc:  # CurveError, TrimError, bad arguments
+    except ValueError as exc:
         print(f"trim failed: {exc}", file=sys.stderr)
         return 1
     print(format_result(result))

@@ -6,9 +6,9 @@ $SIGNOFF_DIR. Everything happens in one ngspice process (lietrim.sim), so the cu
 trim and the trimmed sweeps all see one mismatch draw; at the end the all-zero curve is
 simulated again and must repeat (draw_check_pct).
 
-At 1.2 V, -55 to 125 C in 5 K steps: the output with every code bit 0, then with each of
-the 26 bits alone (superposition). The trim (lietrim.trim) picks the codes; the trimmed
-circuit is then swept from -40 to 85 C in 5 K steps at 1.08, 1.2 and 1.32 V.
+At 1.2 V, -40 to 85 C in 5 K steps and at 27 C: the output with every code bit 0, then
+with each of the 26 bits alone (superposition). The trim (lietrim.trim) picks the codes;
+the trimmed circuit is then swept over the same points at 1.08, 1.2 and 1.32 V.
 
 Printed figures (lietrim/measure.py computes each deviation):
   err_1v2_pct     worst |I - 20 uA| / 20 uA over -40..85 C at 1.2 V
@@ -35,8 +35,7 @@ from lietrim.sim import Ngspice, SimError
 from lietrim.trim import TrimError, trim
 
 TARGET = 20e-6
-CURVE_GRID = (-55.0, 125.0, 5.0)
-SWEEP_GRID = (-40.0, 85.0, 5.0)
+GRID = (-40.0, 85.0, 5.0)
 SUPPLIES = (1.08, 1.2, 1.32)
 OUT_BIAS = 0.6  # the output pin's voltage during the trim and the sweeps, mid-compliance
 # A new mismatch draw moves the output by about 1 %; solving the same circuit twice agrees
@@ -121,17 +120,17 @@ class Bench:
     def curves(self) -> Curves:
         self.spice.alter_dc("Vsup", 1.2)
         self.set_codes(0, [0, 0, 0, 0])
-        temp, i0 = self.sweep(CURVE_GRID)
+        temp, i0 = self.sweep(GRID)
         m = np.zeros((N_MAIN_BITS, len(temp)))
         for k, src in enumerate(main_sources()):
             self.spice.alter_dc(src, 1)
-            m[k] = self.sweep(CURVE_GRID)[1] - i0
+            m[k] = self.sweep(GRID)[1] - i0
             self.spice.alter_dc(src, 0)
         w = np.zeros((N_MODULES, N_WEIGHT_BITS, len(temp)))
         for n in range(1, N_MODULES + 1):
             for j, src in enumerate(weight_sources(n)):
                 self.spice.alter_dc(src, 1)
-                w[n - 1, j] = self.sweep(CURVE_GRID)[1] - i0
+                w[n - 1, j] = self.sweep(GRID)[1] - i0
                 self.spice.alter_dc(src, 0)
         return Curves(temp_c=temp, i0=i0, m=m, w=w)
 
@@ -167,7 +166,7 @@ def run(header: str, cells: str, workdir: str) -> int:
     sweeps = {}
     for vdd in SUPPLIES:
         spice.alter_dc("Vsup", vdd)
-        sweeps[vdd] = bench.sweep(SWEEP_GRID)
+        sweeps[vdd] = bench.sweep(GRID)
     with open(os.path.join(workdir, "trimmed.csv"), "w") as f:
         f.write("# trimmed output (A), written by lietrim/trimbench.py\n")
         f.write("temp_c,iout_1v08,iout_1v2,iout_1v32\n")
@@ -183,7 +182,7 @@ def run(header: str, cells: str, workdir: str) -> int:
     # The same draw throughout: the all-zero curve once more, point for point.
     spice.alter_dc("Vsup", 1.2)
     bench.set_codes(0, [0, 0, 0, 0])
-    _, i0_again = bench.sweep(CURVE_GRID)
+    _, i0_again = bench.sweep(GRID)
     figs["draw_check_pct"] = float(np.max(np.abs(i0_again - curves.i0) / np.abs(curves.i0)) * 100)
 
     print(f"main_code = {result.main_code}")

@@ -66,25 +66,24 @@ def test_case_check_sees_a_changed_value():
     assert changed[2][1] != pytest.approx(fresh[2][1], rel=REL, abs=0.0)
 
 
-def test_nominal_set_gives_its_designed_codes():
-    res = run_trim("nominal")
+@pytest.mark.parametrize("name, want", [
+    ("nominal", (32, 14, 12, 8, 0)),
+    ("module1_turns_on", (30, 10, 9, 0, 0)),
+    ("module3_just_on_cold", (28, 10, 12, 7, 0)),
+    ("centre_just_inside", (33, 13, 12, 9, 0)),
+])
+def test_good_die_gives_its_designed_codes(name, want):
+    res = run_trim(name)
     assert res.returncode == 0, res.stderr
-    assert codes(res.stdout) == {"main_code": 30, "w1_code": 9, "w2_code": 11,
-                                 "w3_code": 6, "w4_code": 0}
-
-
-def test_module_3_just_on_at_minus_40_is_trimmed_at_the_cold_end():
-    # r(-40 C) = 3.06: module 3 is on (g_3 = 0.06) but half-on only below -55 C
-    res = run_trim("module3_just_on_cold")
-    assert res.returncode == 0, res.stderr
-    assert codes(res.stdout) == {"main_code": 28, "w1_code": 10, "w2_code": 12,
-                                 "w3_code": 7, "w4_code": 0}
-    assert re.search(r"^# module 3 on at .* cold end -55 C", res.stdout, flags=re.M)
+    names = ("main_code", "w1_code", "w2_code", "w3_code", "w4_code")
+    assert codes(res.stdout) == dict(zip(names, want))
 
 
 @pytest.mark.parametrize("name, segment, words", [
     ("reversed_slope", "module 2", "reversed sign"),
-    ("beyond_full_scale", "module 3", "beyond full scale"),
+    ("beyond_full_scale", "module 2", "beyond full scale"),
+    ("reversed_slope_coldest", "module 3", "reversed sign"),
+    ("beyond_full_scale_coldest", "module 3", "beyond full scale"),
     ("missing_curve", "module 3", "missing column w3_2"),
 ])
 def test_bad_case_stops_naming_the_segment(name, segment, words):

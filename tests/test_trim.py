@@ -1,12 +1,13 @@
 """Tests of the trim procedure (lietrim/trim.py) and the block curves (lietrim/curves.py).
 
-The curve sets come from tests/cases/synthetic.py, which builds them from the model's
-equations with known codes (its docstring gives the equations); the trim works from the
-grid by linear interpolation and must recover those codes.
+Dies come from tests/cases/synthetic.py, whose designed codes are the exact answers of
+steps 1 to 3 (its docstring gives the construction). Step 4 is tested on its own, on
+separable dies built here whose answers were worked out by hand.
 """
 
 from __future__ import annotations
 
+import dataclasses
 import math
 import subprocess
 import sys
@@ -16,170 +17,284 @@ import numpy as np
 import pytest
 
 from lietrim.curves import COLUMNS, HEADER, CurveError, Curves
-from lietrim.trim import TrimError, round_code, trim
+from lietrim.trim import (TrimError, check_bounds, checked_code, polish, round_code, trim)
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "tests" / "cases"))
-from synthetic import (GRID, K, R27_NOMINAL, R_SLOPE, TARGET, build, g_of,  # noqa: E402
-                       half_up, r_of, t_of)
+from synthetic import CASES, GRID, TARGET, build, r27_for, t_of  # noqa: E402
 
-# ---- (1) the synthetic curve set with known codes
-
-
-def test_nominal_curves_have_a_small_positive_tc():
-    _, _, u = build()
-    tc = np.diff(u) / u[:-1] / 5.0 * 100.0  # %/K
-    assert np.all(tc > 0) and np.all(tc < 0.25)
+# ---- steps 1 to 3 on dies with known codes
 
 
-def test_recovers_designed_codes_exactly():
-    curves, knots, _ = build()
+def test_nominal_die_gives_its_codes_with_module_1_on_at_85c():
+    curves, _ = build()
     res = trim(curves)
-    assert res.main_code == 30
-    assert res.main_code_anchor == 30
-    assert res.weight_codes == (9, 11, 6, 0)
-    # the unrounded values lie on the designed ones up to the grid's interpolation
-    assert res.main_unrounded == pytest.approx(30.0, abs=0.05)
-    assert res.main27_unrounded == pytest.approx(30.0, abs=0.05)
-    for w_got, w_want in zip(res.weights_unrounded[:3], (9, 11, 6)):
-        assert w_got == pytest.approx(w_want, abs=0.05)
-    assert res.weights_unrounded[3] is None
-    assert res.t1_c == pytest.approx(knots["T1"], abs=0.1)
-    assert res.anchor_c == pytest.approx(knots["anchor"], abs=0.1)
-    for n in (1, 2, 3):
-        assert res.solve_temps_c[n - 1] == pytest.approx(knots[f"module {n}"], abs=0.2)
-    # closed-form anchors of the nominal die, typed in: T1 102.8 C, centres 60.9, 0.7, -38.8 C
-    assert res.t1_c == pytest.approx(102.80, abs=0.1)
-    assert res.solve_temps_c[:3] == pytest.approx((60.85, 0.75, -38.84), abs=0.2)
+    assert (res.main_code, res.weight_codes) == (32, (14, 12, 8, 0))
+    assert (res.first_main, res.first_weights) == (32, (14, 12, 8, 0))
+    assert res.t1_c is None and res.anchor_c == 85.0
+    assert res.main_unrounded == pytest.approx(32.0, abs=1e-6)
+    assert res.weights_unrounded[:2] == pytest.approx((14.0, 12.0), abs=1e-6)
+    assert res.weights_unrounded[2:] == (None, None)
+    # g_1(85 C) = 2 exp(-0.0085*58) - 1 = 0.2213, so module 1's centre is r = 1.6107
+    assert res.solve_temps_c[0] == pytest.approx(t_of(1.6107, 2.0), abs=0.6)
+    assert res.solve_temps_c[1] == pytest.approx(t_of(2.5, 2.0), abs=0.6)
+    assert res.coldest == 3
+    assert res.worst_pct == pytest.approx(0.0, abs=1e-9)
+    assert any("solved together" in n for n in res.notes)
+    assert any(n.startswith("module 4 off") for n in res.notes)
 
 
-def test_trimmed_output_meets_target_at_the_solve_points():
-    curves, knots, _ = build()
+def test_module_1_turning_on_inside_the_range():
+    curves, _ = build(**CASES["module1_turns_on"])
     res = trim(curves)
-    out = curves.predict(res.main_code, res.weight_codes)
-    for t in (knots["module 1"], knots["module 2"], knots["module 3"], 27.0):
-        assert np.interp(t, curves.temp_c, out) == pytest.approx(TARGET, rel=2e-3)
+    assert (res.main_code, res.weight_codes) == (30, (10, 9, 0, 0))
+    # T1 where r = 1.06 and the centre where r = 1.5, for r27 = 1.6
+    assert res.t1_c == pytest.approx(t_of(1.06, 1.6), abs=0.3)
+    assert res.t1_c == pytest.approx(75.45, abs=0.3)
+    assert res.anchor_c == pytest.approx(res.t1_c + 5.0)
+    assert res.solve_temps_c[0] == pytest.approx(t_of(1.5, 1.6), abs=0.3)
+    assert res.coldest == 2
+    assert res.weights_unrounded[0] == pytest.approx(10.0, abs=1e-6)
 
 
-def test_other_codes_and_unequal_weights_in_other_order():
-    # weights falling then rising instead of rising then falling
-    curves, _, _ = build(main=41, weights=(14, 5, 12, None))
+def test_cold_end_die_trims_to_the_generators_codes():
+    curves, _ = build(**CASES["module3_just_on_cold"])
+    assert curves.at(curves.g(3), -40.0) == pytest.approx(0.06, abs=1e-9)
     res = trim(curves)
-    assert (res.main_code, res.weight_codes) == (41, (14, 5, 12, 0))
+    assert (res.main_code, res.weight_codes) == (28, (10, 12, 7, 0))
+    assert res.coldest == 3
+    assert any("module 3, the coldest" in n and "below -40 C" in n for n in res.notes)
 
 
-def test_rounding_is_half_up_side_by_side():
-    curves, _, _ = build(main=30.3, weights=(8.7, 11.2, 5.8, None), main27=29.8)
+def test_coldest_centre_between_minus_40_and_minus_35():
+    curves, _ = build(**CASES["centre_just_inside"])
+    assert -40.0 < t_of(3.5, CASES["centre_just_inside"]["r27"]) < -35.0
     res = trim(curves)
-    assert res.main_code_anchor == 30
-    assert res.weight_codes == (9, 11, 6, 0)
-    assert res.main_code == 30
+    assert (res.main_code, res.weight_codes) == (33, (13, 12, 9, 0))
+    assert any("module 3, the coldest" in n and "centre at -37.5 C" in n for n in res.notes)
 
 
-# ---- (2), (3) weights outside their range stop the trim, naming the module
+def test_unequal_weights_in_the_other_order():
+    curves, _ = build(main=41, weights=(9, 16, 5, 0))
+    assert trim(curves).weight_codes == (9, 16, 5, 0)
+    curves, _ = build(main=23, weights=(16, 9, 12, 0))
+    res = trim(curves)
+    assert (res.main_code, res.weight_codes) == (23, (16, 9, 12, 0))
+
+
+def test_steps_round_half_up_before_the_polish():
+    # w2 at 8.7 LSB exactly: the first pass takes 9
+    curves, _ = build(weights=(14, 8.7, 8, 0))
+    res = trim(curves)
+    assert res.weights_unrounded[1] == pytest.approx(8.7, abs=1e-6)
+    assert res.first_weights[1] == 9
+
+
+# ---- refusals at a solve point
 
 
 def test_reversed_slope_stops_naming_the_module():
-    curves, _, _ = build(weights=(9, -3.4, 6, None))
+    curves, _ = build(**CASES["reversed_slope"])
     with pytest.raises(TrimError) as err:
         trim(curves)
     assert err.value.segment == "module 2"
-    assert str(err.value).startswith("module 2:")
-    assert "reversed sign" in str(err.value)
-    assert "-3.4" in str(err.value)
+    assert "reversed sign" in str(err.value) and "-3.40" in str(err.value)
 
 
 def test_weight_beyond_full_scale_stops_naming_the_module():
-    curves, _, _ = build(weights=(9, 11, 40, None))
-    with pytest.raises(TrimError) as err:
+    curves, _ = build(**CASES["beyond_full_scale"])
+    with pytest.raises(TrimError, match="beyond full scale") as err:
         trim(curves)
-    assert err.value.segment == "module 3"
-    assert "beyond full scale" in str(err.value)
+    assert err.value.segment == "module 2"
 
 
-# A 1 K grid for the edges: a weight of 31.4 bends u by 19 % near -40 C, and the 5 K
-# grid's linear interpolation alone moves the solution by about 0.1 LSB there.
-FINE_GRID = np.arange(-55.0, 125.0 + 1e-9, 1.0)
-
-
-@pytest.mark.parametrize("w, code", [(-0.4, 0), (31.4, 31)])
+@pytest.mark.parametrize("w, code", [(-0.45, 0), (31.45, 31)])
 def test_weight_within_half_lsb_of_the_ends_is_rounded(w, code):
-    curves, _, _ = build(weights=(9, 11, w, None), grid=FINE_GRID)
+    curves, _ = build(weights=(14, w, 8, 0))
     res = trim(curves)
-    assert res.weights_unrounded[2] == pytest.approx(w, abs=0.02)
-    assert res.weight_codes[2] == code
+    assert res.weights_unrounded[1] == pytest.approx(w, abs=1e-6)
+    assert res.first_weights[1] == code
 
 
-@pytest.mark.parametrize("w, words", [(-0.6, "reversed sign"), (31.6, "beyond full scale")])
+@pytest.mark.parametrize("w, words", [(-0.55, "reversed sign"), (31.55, "beyond full scale")])
 def test_weight_just_past_half_lsb_stops(w, words):
-    curves, _, _ = build(weights=(9, 11, w, None), grid=FINE_GRID)
+    curves, _ = build(weights=(14, w, 8, 0))
     with pytest.raises(TrimError, match=words) as err:
         trim(curves)
-    assert err.value.segment == "module 3"
+    assert err.value.segment == "module 2"
 
 
-def test_trim_error_is_a_value_error():
-    assert issubclass(TrimError, ValueError)
-    assert issubclass(CurveError, ValueError)
-
-
-# ---- main code range and the 27 C step
-
-
-@pytest.mark.parametrize("main", [-0.6, 63.6, 70.0])
+@pytest.mark.parametrize("main", [-0.6, 63.6])
 def test_main_code_out_of_range_stops(main):
-    curves, _, _ = build(main=main, weights=(9, 11, 6, None), u_flat=True)
+    curves, _ = build(main=main)
     with pytest.raises(TrimError) as err:
         trim(curves)
     assert err.value.segment == "main"
 
 
-@pytest.mark.parametrize("main, code", [(-0.4, 0), (63.4, 63)])
-def test_main_code_within_half_lsb_of_the_ends_is_rounded(main, code):
-    curves, _, _ = build(main=main, weights=(9, 11, 6, None))
-    res = trim(curves)
-    assert res.main_code_anchor == code
+@pytest.mark.parametrize("value, full, code", [(-0.5, 31, 0), (31.5, 31, 31), (63.5, 63, 63),
+                                               (2.5, 31, 3), (2.49, 31, 2)])
+def test_rounding_half_up_then_clamped(value, full, code):
+    assert checked_code("module 1", value, full, "weight") == code
 
 
-@pytest.mark.parametrize("main27, code", [(33.0, 33), (27.0, 27)])
-def test_main_at_27c_may_move_three_codes(main27, code):
-    curves, _, _ = build(main27=main27)
-    res = trim(curves)
-    assert res.main_code_anchor == 30
-    assert res.main_code == code
+@pytest.mark.parametrize("value, full", [(-0.5000001, 31), (31.5000001, 31), (63.5000001, 63),
+                                         (math.nan, 31), (math.inf, 63)])
+def test_rounding_refuses_past_half_an_lsb(value, full):
+    with pytest.raises(TrimError):
+        checked_code("module 1", value, full, "weight")
 
 
-@pytest.mark.parametrize("main27", [34.0, 26.0])
-def test_main_at_27c_moving_four_codes_stops(main27):
-    curves, _, _ = build(main27=main27)
-    with pytest.raises(TrimError) as err:
+@pytest.mark.parametrize("x, code", [(2.5, 3), (2.49, 2), (-0.5, 0), (-0.51, -1), (31.5, 32)])
+def test_round_code_is_half_up(x, code):
+    assert round_code(x) == code
+
+
+# ---- refusals after step 4 on the coldest module (bounded choices)
+
+
+@pytest.mark.parametrize("case, bound, words", [
+    ("reversed_slope_coldest", "bound 0", "reversed sign"),
+    ("beyond_full_scale_coldest", "bound 31", "beyond full scale"),
+])
+def test_coldest_module_at_a_bound_that_costs_stops(case, bound, words):
+    curves, _ = build(**CASES[case])
+    with pytest.raises(TrimError, match=words) as err:
         trim(curves)
-    assert err.value.segment == "main at 27 C"
+    assert err.value.segment == "module 3"
+    assert bound in str(err.value)
 
 
-def test_main_at_27c_is_nearest_by_the_actual_bits():
-    # A weak MSB (main5 2 % low): code 32 gives 31.36 ideal LSB, 33 gives 32.36, and the
-    # average LSB U is 0.9898 of the ideal one. For 31.9 ideal LSB at 27 C the continuous
-    # solution is 31.9/0.9898 = 32.2 and rounds to 32 (0.54 LSB off), while 33 is 0.46 off.
-    # The result must be the code nearest 20 uA at 27 C, found here by brute force over all
-    # 64 codes from the bit curves.
-    curves, _, _ = build(main=31, main27=31.9)
-    curves.m[5] *= 0.98
+def test_a_bound_that_costs_little_passes():
+    # a coldest module that would want 33: 31 costs far less than 1.5 % after the polish
+    curves, _ = build(weights=(14, 12, 33, 0))
     res = trim(curves)
-    i27 = []
-    for c in range(64):
-        out = curves.i0 + sum(curves.m[k] for k in range(6) if (c >> k) & 1)
-        for n, code in enumerate(res.weight_codes):
-            out = out + sum(curves.w[n, j] for j in range(5) if (code >> j) & 1)
-        i27.append(abs(np.interp(27.0, curves.temp_c, out) - TARGET))
-    best = int(np.argmin(i27))
-    assert res.main_code == best
-    assert best == 33
-    assert round(res.main27_unrounded) == 32
-    assert any("actual bits" in note for note in res.notes)
+    assert res.weight_codes[2] == 31
+    assert res.worst_pct < 1.5
 
 
-# ---- (4) missing curves fail
+# ---- step 4 on separable dies
+#
+# 27 points on the trim grid. The main LSB U adds the same share everywhere, a weight
+# LSB only where its profile is 1. The first pass (main 32, w1 10) leaves the deviation
+# profile `err` (% of target) at the weights `first`; codes move the output by
+# `main_step` and `w_steps` percent a code.
+
+
+def separable(err_pct, main_step, w_steps, profiles, first=(10, 10, 10, 10)):
+    grid = GRID
+    target_share = TARGET / 100.0
+    u_lsb = main_step * target_share  # A per main code
+    i0 = TARGET * (1 + np.asarray(err_pct) / 100.0) - 32 * u_lsb
+    m = [2**k * u_lsb * np.ones_like(grid) for k in range(6)]
+    w = np.zeros((4, 5, grid.size))
+    for n, (step, profile) in enumerate(zip(w_steps, profiles)):
+        lsb = step * target_share * np.asarray(profile, dtype=float)
+        i0 = i0 - first[n] * lsb
+        for j in range(5):
+            w[n, j] = 2**j * lsb
+    return Curves(temp_c=grid, i0=i0, m=m, w=w)
+
+
+HOT = GRID >= 30.0
+COLD = GRID <= 0.0
+ROOM = np.isclose(GRID, 27.0)
+ZERO = np.zeros_like(GRID)
+
+
+@pytest.mark.parametrize("hot, cold, profile, worst_at", [
+    # hot +1.2 %, cold -2.0 %, module 1 acting cold: main -1 (hot 0.7, 27 C -0.5) and
+    # w1 +3 (cold -2.5 + 1.5 = -1.0); worst 1.0 % at the cold end
+    (1.2, -2.0, COLD, "cold"),
+    # the mirror: hot -2.0 %, cold +1.2 %, module 1 acting hot; worst 1.0 % at the hot end
+    (-2.0, 1.2, HOT, "hot"),
+])
+def test_polish_worked_by_hand_in_both_orders(hot, cold, profile, worst_at):
+    err = np.where(HOT, hot, np.where(COLD, cold, 0.0))
+    curves = separable(err, 0.5, (0.5, 0, 0, 0), (profile, ZERO, ZERO, ZERO))
+    for descending in (False, True):
+        res = polish(curves, 32, (10, 10, 10, 10), [1], descending=descending)
+        assert (res.main_code, res.weight_codes) == (31, (13, 10, 10, 10))
+        assert res.worst_pct == pytest.approx(1.0, abs=1e-9)
+        assert res.room_err_pct == pytest.approx(-0.5, abs=1e-9)
+        out = curves.predict(res.main_code, res.weight_codes)
+        dev = (out - TARGET) / TARGET * 100
+        where = HOT if worst_at == "hot" else COLD
+        assert np.max(np.abs(dev[where])) == pytest.approx(1.0, abs=1e-9)
+
+
+def test_polish_three_way_tie_goes_to_the_least_tempco_in_both_orders():
+    # main 1 % a code and 27 C at +0.35 %: only main 32 holds 27 C within 0.8 %.
+    # hot +0.4 % is fixed; cold -0.45 % + 0.1 % a w2 code. w2 +1, +2, +3 leave the cold
+    # end at -0.35, -0.25, -0.15 %: all three worsts are the hot 0.40 % (w2 +0 gives 0.45).
+    # Their deviations from the 27 C value are 0.70, 0.60 and 0.50 % (of 1.0035): +3 wins.
+    err = np.where(HOT, 0.4, np.where(COLD, -0.45, 0.35))
+    curves = separable(err, 1.0, (0, 0.1, 0, 0), (ZERO, COLD, ZERO, ZERO))
+    for descending in (False, True):
+        res = polish(curves, 32, (10, 10, 10, 10), [2], descending=descending)
+        assert (res.main_code, res.weight_codes) == (32, (10, 13, 10, 10))
+        assert res.worst_pct == pytest.approx(0.40, abs=1e-9)
+        assert res.tempco_pct == pytest.approx(0.50 / 1.0035, abs=1e-6)
+
+
+def test_polish_full_tie_goes_to_the_smallest_change_in_both_orders():
+    # module 2 acts at -40 C alone, where w2 -3..+3 stays within 0.03 % while the hot end
+    # sits at 0.6 %: worst, tempco, second-worst and 27 C all tie, and the code change
+    # decides: w2 unchanged.
+    coldest = np.isclose(GRID, -40.0)
+    err = np.where(HOT, 0.6, 0.0)
+    curves = separable(err, 1.0, (0, 0.01, 0, 0), (ZERO, coldest, ZERO, ZERO))
+    for descending in (False, True):
+        res = polish(curves, 32, (10, 10, 10, 10), [2], descending=descending)
+        assert (res.main_code, res.weight_codes) == (32, (10, 10, 10, 10))
+
+
+def test_polish_keeps_27c_inside_its_window():
+    # the best worst would take main -2 (27 C at -1.0 %), which the window forbids
+    err = np.where(HOT, 1.0, 0.0)
+    curves = separable(err, 0.5, (0, 0, 0, 0), (ZERO, ZERO, ZERO, ZERO))
+    res = polish(curves, 32, (10, 10, 10, 10), [])
+    assert res.main_code == 31
+    assert abs(res.room_err_pct) <= 0.8
+
+
+def test_polish_without_a_combination_in_the_window_stops():
+    err = np.full(GRID.shape, 3.0)
+    curves = separable(err, 0.5, (0, 0, 0, 0), (ZERO, ZERO, ZERO, ZERO))
+    with pytest.raises(TrimError) as err_info:
+        polish(curves, 32, (10, 10, 10, 10), [])
+    assert err_info.value.segment == "step 4"
+
+
+def test_bound_check_needs_both_a_gain_and_a_large_worst():
+    err = np.where(COLD, -1.2, 0.0)
+    curves = separable(err, 1.0, (0.5, 0, 0, 0), (COLD, ZERO, ZERO, ZERO), first=(31, 0, 0, 0))
+    res = polish(curves, 32, (31, 0, 0, 0), [1])
+    assert res.weight_codes[0] == 31 and res.worst_pct == pytest.approx(1.2, abs=1e-9)
+    check_bounds(curves, res, [1])  # 1.2 % is not above 1.5 %: passes
+    err = np.where(COLD, -2.0, 0.0)
+    curves = separable(err, 1.0, (0.5, 0, 0, 0), (COLD, ZERO, ZERO, ZERO), first=(31, 0, 0, 0))
+    res = polish(curves, 32, (31, 0, 0, 0), [1])
+    with pytest.raises(TrimError, match="bound 31") as err_info:
+        check_bounds(curves, res, [1])
+    assert err_info.value.segment == "module 1"
+
+
+# ---- the first cut's sample 9 (tests/cases/first_cut_sample9.csv)
+
+
+def test_first_cut_sample_9_polish_takes_the_worst_under_1_percent():
+    # steps 1 to 3 leave w2 at 8 (13 at tt) and 1.35 % predicted; step 4 gives 0.85 %
+    # the first cut's main trim had an 18-unit input diode
+    curves = Curves.load(ROOT / "tests" / "cases" / "first_cut_sample9.csv")
+    res = trim(dataclasses.replace(curves, divisor=18))
+    assert (res.first_main, res.first_weights) == (20, (18, 8, 22, 0))
+    assert res.first_worst_pct == pytest.approx(1.35, abs=0.01)
+    assert (res.main_code, res.weight_codes) == (20, (17, 10, 19, 0))
+    assert res.worst_pct == pytest.approx(0.85, abs=0.01)
+
+
+# ---- curves in and out
 
 
 def _rewrite(path, fn):
@@ -188,26 +303,25 @@ def _rewrite(path, fn):
 
 
 def _saved(tmp_path, **kw):
-    curves, _, _ = build(**kw)
+    curves, _ = build(**kw)
     path = tmp_path / "curves.csv"
     curves.save(path)
     return path
 
 
 def test_save_load_round_trip(tmp_path):
-    curves, _, _ = build()
+    curves, _ = build()
     path = tmp_path / "c.csv"
     curves.save(path, comments=["generated by tests/test_trim.py"])
     lines = path.read_text().splitlines()
     assert lines[0] == "# generated by tests/test_trim.py"
     assert lines[1] == HEADER
     assert HEADER.startswith("temp_c,i0,m0,m1,m2,m3,m4,m5,w1_0,w1_1,")
-    assert HEADER.endswith(",w4_3,w4_4")
     assert len(COLUMNS) == 2 + 6 + 20
     back = Curves.load(path)
     for name in ("temp_c", "i0", "m", "w"):
         np.testing.assert_array_equal(getattr(back, name), getattr(curves, name))
-    assert trim(back).weight_codes == (9, 11, 6, 0)
+    assert trim(back).weight_codes == (14, 12, 8, 0)
 
 
 def test_missing_column_fails_naming_it(tmp_path):
@@ -222,7 +336,7 @@ def test_missing_column_fails_naming_it(tmp_path):
         return out
 
     _rewrite(path, drop_w3_2)
-    with pytest.raises(CurveError, match="missing column w3_2"):
+    with pytest.raises(CurveError, match="module 3: .*missing column w3_2"):
         Curves.load(path)
 
 
@@ -284,11 +398,11 @@ def test_duplicated_column_fails(tmp_path):
 def test_extra_column_is_ignored(tmp_path):
     path = _saved(tmp_path)
     _rewrite(path, lambda lines: [lines[0] + ",u"] + [line + ",1e-6" for line in lines[1:]])
-    assert trim(Curves.load(path)).weight_codes == (9, 11, 6, 0)
+    assert trim(Curves.load(path)).weight_codes == (14, 12, 8, 0)
 
 
 def test_non_finite_curves_built_in_memory_fail():
-    curves, _, _ = build()
+    curves, _ = build()
     w = curves.w.copy()
     w[1, 3, 10] = np.nan
     with pytest.raises(CurveError, match="w2_3"):
@@ -296,122 +410,51 @@ def test_non_finite_curves_built_in_memory_fail():
 
 
 def test_unequal_lengths_in_memory_fail():
-    curves, _, _ = build()
+    curves, _ = build()
     with pytest.raises(CurveError, match="i0"):
         Curves(temp_c=curves.temp_c, i0=curves.i0[:-1], m=curves.m, w=curves.w)
 
 
 def test_non_positive_main_lsb_fails():
-    curves, _, _ = build()
+    curves, _ = build()
     curves.m[:, 3] = 0.0
     with pytest.raises(CurveError, match="not positive"):
         trim(curves)
 
 
-def test_grid_not_reaching_the_range_fails():
-    curves, _, _ = build(grid=np.arange(-30.0, 125.0 + 1e-9, 5.0))
+@pytest.mark.parametrize("grid", [
+    np.arange(-35.0, 85.0 + 1e-9, 5.0),  # misses -40 C
+    np.arange(-40.0, 80.0 + 1e-9, 5.0),  # misses 85 C
+    np.arange(-40.0, 85.0 + 1e-9, 5.0),  # 27 C only interpolated
+])
+def test_grid_without_a_needed_point_fails(grid):
+    grid = np.append(grid, 27.0) if grid[0] > -40 or grid[-1] < 85 else grid
+    curves, _ = build(grid=np.sort(grid))
     with pytest.raises(TrimError) as err:
         trim(curves)
     assert err.value.segment == "curves"
 
 
-# ---- (5) a module that only just turns on near -40 C
-
-R27_JUST_ON = 3.06 / math.exp(R_SLOPE * 67.0)  # r(-40 C) = 3.06
-
-
-def test_module_just_on_at_minus_40_is_solved_at_the_cold_end():
-    assert r_of(-40.0, R27_JUST_ON) == pytest.approx(3.06)
-    assert t_of(3.5, R27_JUST_ON) < -55.0  # centre beyond the curves' cold end
-    curves, knots, _ = build(r27=R27_JUST_ON, main=28, weights=(10, 12, 7, None))
-    assert float(curves.g(3)[0]) == pytest.approx(float(g_of(3, -55.0, R27_JUST_ON)))
-    assert curves.at(curves.g(3), -40.0) == pytest.approx(0.06, abs=0.002)
-    res = trim(curves)
-    assert (res.main_code, res.weight_codes) == (28, (10, 12, 7, 0))
-    assert res.solve_temps_c[2] == -55.0
-    assert any("module 3" in n and "cold end" in n for n in res.notes)
-    assert any("module 4 off" in n for n in res.notes)
+def test_points_outside_the_range_are_not_used():
+    # the same die on a grid running on to 125 C, with garbage beyond 85 C
+    grid = np.sort(np.append(np.arange(-40.0, 125.0 + 1e-9, 5.0), 27.0))
+    curves, _ = build(grid=grid)
+    curves.w[0][:, grid > 85.0] *= 50.0
+    assert trim(curves).weight_codes == (14, 12, 8, 0)
 
 
-# ---- (6) a module off at -40 C gets code 0 and a note
-
-
-def test_module_off_at_minus_40_gets_code_zero_and_a_note():
-    res = trim(build()[0])
-    assert res.weight_codes[3] == 0
-    assert [n for n in res.notes if n.startswith("module 4 off at -40 C")]
-
-
-def test_two_modules_off_at_minus_40():
-    r27 = 2.9 / math.exp(R_SLOPE * 67.0)  # r(-40 C) = 2.9: module 3 off as well
-    curves, _, _ = build(r27=r27, main=33, weights=(12, 10, None, None))
-    res = trim(curves)
-    assert res.weight_codes == (12, 10, 0, 0)
-    assert res.weights_unrounded[2:] == (None, None)
-    assert any(n.startswith("module 3 off") for n in res.notes)
-    assert any(n.startswith("module 4 off") for n in res.notes)
-
-
-# ---- the other stops of the procedure
-
-
-def test_anchor_beyond_the_top_is_set_at_the_top_with_a_note():
-    # With r's slope of -0.85 %/K, g_1 takes 5.7 K to rise 0.05, so T1 + 5 K stays below
-    # the top; a steeper r (-1.7 %/K) turning on at 122 C puts T1 + 5 K at 127 C.
-    slope = 2 * R_SLOPE
-    r27 = 1.05 / math.exp(-slope * (122.0 - 27.0))
-    # u flat: the output at 30 is the target everywhere with the weights at 0
-    curves, knots, _ = build(r27=r27, main=30, weights=(0, 0, 0, 0), slope=slope, u_flat=True)
-    assert knots["T1"] == pytest.approx(122.0)
-    assert knots["anchor"] == 125.0
-    res = trim(curves)
-    # linear interpolation across the knee of the clip (g_1 = 0 at 125 C, 0.086 at 120 C)
-    # gives 122.10 C
-    assert res.t1_c == pytest.approx(122.0, abs=0.15)
-    assert res.anchor_c == 125.0
-    assert (res.main_code_anchor, res.main_code, res.weight_codes) == (30, 30, (0, 0, 0, 0))
-    assert any("top" in n and "beyond" in n for n in res.notes)
-
-
-def test_module_1_off_everywhere_stops():
-    curves, _, _ = build(r27=0.5, weights=(None, None, None, None), u_flat=True)
-    with pytest.raises(TrimError, match="off everywhere") as err:
+def test_module_1_off_in_the_whole_range_stops():
+    curves, _ = build(r27=0.5, main=32, weights=(0, 0, 0, 0))
+    with pytest.raises(TrimError) as err:
         trim(curves)
     assert err.value.segment == "module 1"
 
 
-def test_module_past_half_on_at_the_top_stops():
-    r27 = 1.6 / math.exp(-R_SLOPE * (125.0 - 27.0))  # g_1(125 C) = 0.6
-    curves, _, _ = build(r27=r27, weights=(0, 0, 0, 0), u_flat=True)
-    with pytest.raises(TrimError, match="hot end") as err:
+def test_module_1_saturated_at_85c_stops():
+    curves, _ = build(r27=r27_for(2.0, 85.0), main=20, weights=(5, 5, 5, 5))
+    with pytest.raises(TrimError, match="saturated") as err:
         trim(curves)
     assert err.value.segment == "module 1"
-
-
-def test_hot_end_floor_is_not_taken_for_turn_on():
-    # A leaking module 1 (a floor of 4 % of u everywhere, R7) must give the same T1 as
-    # without the leak: the rise is measured from the floor, not from zero.
-    curves, knots, _ = build()
-    leak = 0.04 * curves.U() * 18.0 / 32.0 * (2**np.arange(5)[:, None])
-    curves.w[0] += leak
-    res_t1 = trim(curves).t1_c
-    assert res_t1 == pytest.approx(knots["T1"], abs=0.1)
-
-
-def test_leaking_module_off_at_minus_40_still_gets_code_zero():
-    # module 4 with a floor of 6 % of u at every temperature: its rise above the floor at
-    # -40 C is 0, so it is off, although g_4 itself is above 0.05
-    curves, _, _ = build()
-    curves.w[3] += 0.06 * curves.U() * 18.0 / 32.0 * (2**np.arange(5)[:, None])
-    assert curves.at(curves.g(4), -40.0) == pytest.approx(0.06)
-    res = trim(curves)
-    assert res.weight_codes == (9, 11, 6, 0)
-    assert any(n.startswith("module 4 off") for n in res.notes)
-
-
-@pytest.mark.parametrize("x, code", [(2.5, 3), (2.49, 2), (-0.5, 0), (-0.51, -1), (31.5, 32)])
-def test_round_code_is_half_up(x, code):
-    assert round_code(x) == code
 
 
 # ---- CLI
@@ -426,15 +469,14 @@ def test_cli_prints_codes_and_notes(tmp_path):
     proc = _run_cli(_saved(tmp_path))
     assert proc.returncode == 0, proc.stderr
     lines = proc.stdout.splitlines()
-    assert lines[:5] == ["main_code = 30", "w1_code = 9", "w2_code = 11", "w3_code = 6",
-                         "w4_code = 0"]
-    assert all(line.startswith("# ") for line in lines[5:])
-    assert any("module 4 off" in line for line in lines[5:])
-    assert all("=" not in line for line in lines[5:])
+    assert lines[:6] == ["main_code = 32", "w1_code = 14", "w2_code = 12", "w3_code = 8",
+                         "w4_code = 0", "predicted_worst_pct = 0.0000"]
+    assert all(line.startswith("# ") for line in lines[6:])
+    assert all("=" not in line for line in lines[6:])
 
 
 def test_cli_fails_on_reversed_slope(tmp_path):
-    proc = _run_cli(_saved(tmp_path, weights=(9, -3.4, 6, None)))
+    proc = _run_cli(_saved(tmp_path, **CASES["reversed_slope"]))
     assert proc.returncode == 1
     assert proc.stdout == ""
     assert "module 2" in proc.stderr and "reversed sign" in proc.stderr

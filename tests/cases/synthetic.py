@@ -1,19 +1,16 @@
-"""Synthetic block curves for the trim procedure's tests, and the generator of tests/cases/*.csv
-(python3 tests/cases/synthetic.py rewrites them; test_cases.py checks that they match).
+"""Synthetic block curves with known trim codes; `python3 tests/cases/synthetic.py` writes tests/cases/*.csv.
 
-The curves are generated here from the model's equations (Lietrim architecture, "Model"):
-    I_out = K*[main(c)*u + sum_n w_n*f_n],  main(c) = (59 + c)/18,  w_n = code_n/32,
-    f_n = clip(I_HTC - n*u, 0, u) = u*clip(r - n, 0, 1),  r = I_HTC/u = r27*exp(-0.0085*(T - 27)),
-K = 4, on the grid -55..125 C in 5 K steps. Since g_n = clip(r - n, 0, 1) does not depend
-on u, the temperatures where the trim solves each code follow from r alone, in closed form:
-    T1: r = 1.05 (g_1 rises 0.05 above a floor of 0), anchor T1 + 5 K (or the top),
-    centre of module n: r = n + 0.5 (or the cold end -55 C when that lies below it).
-u(T) is then placed so that, at each of those temperatures, the output with the designed
-codes is exactly the 20 uA target: u = target / (K*s), s = main(c) + sum_n w_n/32*g_n,
-and u between them is the smooth polynomial through those knots (a small positive TC in
-the nominal cases). The designed codes are therefore the procedure's exact answers,
-found here without any of trim.py's code; the trim works from the grid by linear
-interpolation and must recover them.
+A die here follows the model's equations (Lietrim architecture, "Model"):
+
+    I_out = K*[main(c)*u + sum_n w_n/32*f_n],   main(c) = (59 + c)/D,
+    f_n = u*clip(r - n, 0, 1),   r = r27*exp(-slope*(T - 27)).
+
+We choose u(T) so that the designed codes put the output exactly on 20 uA at every
+temperature, u = target/(K*s(T)) with s = main(c) + sum_n w_n/32*clip(r - n, 0, 1).
+Every point where the trim solves a code then has the designed code as its exact answer,
+and the coldest module's designed code leaves zero deviation over its span. The closed
+forms of r give the temperatures the trim must find: module n's turn-on where
+r = n + 0.06 (a floor of 0.01 and a rise of 0.05) and its centre where r = n + 1/2.
 """
 
 from __future__ import annotations
@@ -27,13 +24,12 @@ import numpy as np
 HERE = Path(__file__).resolve().parent
 sys.path.insert(0, str(HERE.parents[1]))
 
-from lietrim.curves import COLUMNS, Curves  # noqa: E402
+from lietrim.curves import COLUMNS, MAIN_DIVISOR, MAIN_OFFSET, Curves  # noqa: E402
 
 K = 4.0
 TARGET = 20e-6
-R_SLOPE = 0.0085  # relative slope of r, 1/K
-GRID = np.arange(-55.0, 125.0 + 1e-9, 5.0)
-R27_NOMINAL = 2.0
+R_SLOPE = 0.0085
+GRID = np.sort(np.append(np.arange(-40.0, 85.0 + 1e-9, 5.0), 27.0))
 
 
 def r_of(t, r27, slope=R_SLOPE):
@@ -49,96 +45,54 @@ def g_of(n, t, r27, slope=R_SLOPE):
     return np.clip(r_of(t, r27, slope) - n, 0.0, 1.0)
 
 
-def half_up(x):
-    return int(math.floor(x + 0.5))
+def r27_for(r, t, slope=R_SLOPE):
+    """r27 that puts r(t) at r."""
+    return r / math.exp(-slope * (t - 27.0))
 
 
-def build(r27=R27_NOMINAL, main=30.0, weights=(9, 11, 6, None), main27=None,
-          grid=GRID, u_flat=False, slope=R_SLOPE):
-    """Curves whose trim answers are `main` at the anchor, `weights` (None: module off at
-    -40 C, code 0), and `main27` at 27 C (default: main). Returns (curves, knots, u) where
-    knots maps each solve point's name to its temperature. u_flat: u constant, for cases
-    that stop before any weight; slope: r's relative slope, 1/K."""
-    main27 = main if main27 is None else main27
-
-    def g_of(n, t, r27):
-        return np.clip(r_of(t, r27, slope) - n, 0.0, 1.0)
-
-    def t_of_r(r):
-        return t_of(r, r27, slope)
-
-    top, cold = float(grid[-1]), float(grid[0])
-    main_units = (59.0 + main) / 18.0
-    knots = {}
-    s_points = []
-    floor1 = float(g_of(1, top, r27))
-    t1 = t_of_r(1.0 + floor1 + 0.05)
-    knots["T1"] = t1
-    anchor = min(t1 + 5.0, top)
-    knots["anchor"] = anchor
-    s_points.append((anchor, main_units))
-    held = []  # rounded weight codes of the modules above, as the trim holds them
-    main_held = (59.0 + half_up(main)) / 18.0
-    for n, w in enumerate(weights, start=1):
-        if w is None:
-            assert g_of(n, -40.0, r27) - g_of(n, top, r27) < 0.05, "module meant off is on"
-            held.append(0)
-            continue
-        assert g_of(n, -40.0, r27) - g_of(n, top, r27) >= 0.05, "module meant on is off"
-        tc = max(t_of_r(n + 0.5), cold)
-        if tc > top:  # past half-on at the top: the trim must stop here, no knot
-            continue
-        knots[f"module {n}"] = tc
-        s = main_held + sum(h / 32.0 * g_of(m, tc, r27) for m, h in enumerate(held, start=1))
-        s += w / 32.0 * g_of(n, tc, r27)
-        s_points.append((tc, s))
-        held.append(half_up(w))
-    s27 = (59.0 + main27) / 18.0
-    s27 += sum(h / 32.0 * g_of(m, 27.0, r27) for m, h in enumerate(held, start=1))
-    s_points.append((27.0, s27))
-    temps = np.array([p[0] for p in s_points])
-    u_knots = TARGET / (K * np.array([p[1] for p in s_points]))
-    if u_flat:
-        u = np.full(grid.shape, float(u_knots[0]))
-    else:
-        assert np.all(np.diff(np.sort(temps)) > 1.0), "two knots coincide"
-        poly = np.polynomial.Polynomial.fit(temps, u_knots, deg=len(temps) - 1)
-        u = poly(grid)
-    assert np.all(u > 0)
-    r = r_of(grid, r27, slope)
-    f = [u * np.clip(r - n, 0.0, 1.0) for n in range(1, 5)]
+def build(r27=2.0, main=32.0, weights=(14, 12, 8, 0), slope=R_SLOPE, grid=GRID):
+    """Curves on which the designed codes give exactly the target everywhere; returns
+    (curves, u). Weights may be negative or past full scale, to build refusals."""
+    grid = np.asarray(grid, dtype=float)
+    gains = [g_of(n, grid, r27, slope) for n in range(1, 5)]
+    s = (MAIN_OFFSET + main) / MAIN_DIVISOR + sum(w / 32.0 * g for w, g in zip(weights, gains))
+    assert np.all(s > 0), "the designed codes give no positive output"
+    u = TARGET / (K * s)
     curves = Curves(
         temp_c=grid,
-        i0=K * 59.0 / 18.0 * u,
-        m=[K * 2**k / 18.0 * u for k in range(6)],
-        w=[[K * 2**j / 32.0 * f[n] for j in range(5)] for n in range(4)],
+        i0=K * MAIN_OFFSET / MAIN_DIVISOR * u,
+        m=[K * 2**k / MAIN_DIVISOR * u for k in range(6)],
+        w=[[K * 2**j / 32.0 * u * g for j in range(5)] for g in gains],
     )
-    return curves, knots, u
+    return curves, u
 
 
-
-
-# ---- the case files: name -> (build arguments, what the trim must do), written by main()
-R27_JUST_ON = 3.06 / math.exp(R_SLOPE * 67.0)  # r(-40 C) = 3.06: module 3 only just on
-
+# ---- the case files: name -> build arguments; DROPPED leaves a column out
 CASES = {
-    # known codes: main 30, weights 9, 11, 6, module 4 off at -40 C
+    # module 1 on at 85 C (g_1 = 0.22), module 3 the coldest on at -40 C, module 4 off
     "nominal": dict(),
-    # module 2's weight would have to be negative: a slope of reversed sign
-    "reversed_slope": dict(weights=(9, -3.4, 6, None)),
-    # module 3's weight would have to be 40 of at most 31
-    "beyond_full_scale": dict(weights=(9, 11, 40, None)),
-    # the nominal set with module 3's weight bit 2 left out (see DROPPED)
+    # module 1 off at 85 C and turning on at 75.4 C; module 2 the coldest
+    "module1_turns_on": dict(r27=1.6, main=30, weights=(10, 9, 0, 0)),
+    # r(-40 C) = 3.06: module 3 only just on, its centre far below the range
+    "module3_just_on_cold": dict(r27=r27_for(3.06, -40.0), main=28, weights=(10, 12, 7, 0)),
+    # module 3's centre at -37.5 C, between -40 and -35 C
+    "centre_just_inside": dict(r27=r27_for(3.5, -37.5), main=33, weights=(13, 12, 9, 0)),
+    # module 2's weight would have to be negative (solved at its centre)
+    "reversed_slope": dict(weights=(14, -3.4, 8, 0)),
+    # module 2's weight would have to be 40 of at most 31
+    "beyond_full_scale": dict(weights=(14, 40, 8, 0)),
+    # the same two faults on the coldest module, which is chosen from a bounded set
+    "reversed_slope_coldest": dict(weights=(14, 12, -20, 0)),
+    "beyond_full_scale_coldest": dict(weights=(14, 12, 50, 0)),
+    # the nominal die with module 3's bit 2 curve missing
     "missing_curve": dict(),
-    # module 3 on at -40 C with its centre (r = 3.5) beyond the curves' cold end
-    "module3_just_on_cold": dict(r27=R27_JUST_ON, main=28, weights=(10, 12, 7, None)),
 }
 DROPPED = {"missing_curve": "w3_2"}
 
 
 def case_text(name: str) -> str:
     """The text of tests/cases/NAME.csv."""
-    curves, _, _ = build(**CASES[name])
+    curves, _ = build(**CASES[name])
     lines = [f"# generated by tests/cases/synthetic.py (case {name}); do not edit",
              ",".join(c for c in COLUMNS if c != DROPPED.get(name))]
     cols = [(c, arr) for c, arr in curves._named_columns() if c != DROPPED.get(name)]
