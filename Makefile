@@ -2,6 +2,8 @@
 #   make run                      trim and sweep at typical: codes and figures (trim bench, tt)
 #   make test                     pytest, then signoff run, whole, on each configuration
 #   make sim BENCH=line CORNER=ss_cold
+#   make layout                   build/layout/*.gds from layout/*.py (KLayout, the kit's PCells)
+#   make png                      doc/layout_*.png from those GDS files
 # signoff is the project's sign-off tool (signoff help); only SIGNOFF PASS is signed off.
 
 PYTHON ?= python3
@@ -10,8 +12,10 @@ CORNER ?= tt
 CONFIGS := $(wildcard signoff/*.toml)
 # the configurations that signoff runs: every .toml in signoff/ but the included limits
 RUN_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
+KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r
+LAYOUTS := clip_module weight_dac
 
-.PHONY: run test pytest signoff sim cases
+.PHONY: run test pytest signoff sim cases layout png
 
 run:
 	signoff sim signoff/lietrim.toml trim --corner tt --samples 0 --out build/run
@@ -22,7 +26,7 @@ pytest:
 	$(PYTHON) -m pytest -q tests
 
 # each configuration whole; the verdict is the last line; FAIL or ERROR stops make
-signoff:
+signoff: layout
 	@mkdir -p build; for c in $(RUN_CONFIGS); do \
 	  echo "== signoff run $$c"; \
 	  signoff run $$c 2>&1 | tee build/signoff-$$(basename $$c .toml).log; \
@@ -35,3 +39,12 @@ sim:
 # rewrites tests/cases/*.csv from tests/cases/synthetic.py
 cases:
 	$(PYTHON) tests/cases/synthetic.py
+
+# drawn blocks: one KLayout script a block, the kit's PCells placed one at a time
+layout: $(LAYOUTS:%=build/layout/%.gds)
+
+build/layout/%.gds: layout/%.py
+	$(KLAYOUT) $<
+
+png: layout
+	$(KLAYOUT) layout/png.py

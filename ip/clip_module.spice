@@ -39,5 +39,4 @@ XMN6A m6 y s6 VSS sg13_lv_nmos w=0.5u l=10u ng=1 m=1 as=0.17p ad=0.17p ps=1.68u 
 XMN6B iout y m6 VSS sg13_lv_nmos w=8u l=1u ng=1 m=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u ; g copy, upper: as MN3B; needs V(iout) >= 0.3 V
 XMN7A m7 il VSS VSS sg13_lv_nmos w=1u l=4u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; il copy, lower: as MN5A, sets the clip level when g > il
 XMN7B s6 il m7 VSS sg13_lv_nmos w=16u l=1u ng=1 m=1 as=5.44p ad=5.44p ps=32.68u pd=32.68u ; il copy, upper: as MN5B
-XC1 iout VSS cparasitic c=5f ; wire load until drawn
 .ends clip_module

@@ -38,5 +38,4 @@ XMS3 d3 b3 iout VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 m=8 as=0.102p ad=0.102p ps=
 XML4A ma4 iin VDD VDD sg13_lv_pmos w=1u l=8u ng=1 m=16 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; unit lower
 XML4B d4 iin ma4 VDD sg13_lv_pmos w=4u l=1u ng=1 m=16 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; unit upper
 XMS4 d4 b4 iout VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 m=16 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; unit pass switch: 16 in parallel pass 0.75 uA at ss, 1.08 V
-XC1 iout VSS cparasitic c=5f ; wire load until drawn
 .ends weight_dac

@@ -1,0 +1,32 @@
+Lietrim weight DAC alone: output at code 16 against the input current
+Vsup vdd 0 {vdd}
+
+* input: 1 uA pulled from iin by a bench sink with 1 GOhm source impedance
+VIN iin sink 0
+Iin sink 0 1u
+Rin sink 0 1G
+
+* code 16: b4 at VDD, the others at 0, each through 1 kOhm
+Rb0 b0 0 1k
+Rb1 b1 0 1k
+Rb2 b2 0 1k
+Rb3 b3 0 1k
+Rb4 vdd b4 1k
+
+XDUT vdd 0 iin b0 b1 b2 b3 b4 iout weight_dac
+
+* next stage: the summing node's 2u/2u NMOS diode, held near its working point by 4.5 uA
+* that stand for the main current
+VOUT iout node 0
+Imain vdd node 4.5u
+Rmain vdd node 1G
+XSUM node node 0 0 sg13_lv_nmos w=2u l=2u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+
+.control
+op
+let ratio = i(VOUT)/i(VIN)
+let node_v = v(node)
+echo "ratio_c16 = $&ratio"
+echo "node_v = $&node_v"
+.endc
+.end
