@@ -28,9 +28,4 @@ XMH3  h3  pb  VDD VDD sg13_lv_pmos w=8u l=8u m=2 as=2.4p ad=2.4p ps=16.6u pd=16.
 XMH3C ih3 pch h3  VDD sg13_lv_pmos w=8u l=2u m=2 as=2.4p ad=2.4p ps=16.6u pd=16.6u
 XMH4  h4  pb  VDD VDD sg13_lv_pmos w=8u l=8u m=2 as=2.4p ad=2.4p ps=16.6u pd=16.6u   ; ih4
 XMH4C ih4 pch h4  VDD sg13_lv_pmos w=8u l=2u m=2 as=2.4p ad=2.4p ps=16.6u pd=16.6u
-* ---- wire loads until drawn
-XC1 ih1 VSS cparasitic c=5f
-XC2 ih2 VSS cparasitic c=5f
-XC3 ih3 VSS cparasitic c=5f
-XC4 ih4 VSS cparasitic c=5f
 .ends htc_source

@@ -38,14 +38,4 @@ XMPT3 it3 pg VDD VDD sg13_lv_pmos w=4u l=8u m=3 as=1.2p ad=1.2p ps=8.6u pd=8.6u 
 XMPT4 it4 pg VDD VDD sg13_lv_pmos w=4u l=8u m=4 as=1.2p ad=1.2p ps=8.6u pd=8.6u  ; it4 = 4 u
 XMNM  xm  g   VSS VSS sg13_lv_nmos w=5u l=4u m=1 as=1.5p ad=1.5p ps=10.6u pd=10.6u  ; ilm = u: 1 unit of MN1
 XMNMC ilm nc  xm  VSS sg13_lv_nmos w=5u l=2u m=1 as=1.5p ad=1.5p ps=10.6u pd=10.6u  ; cascode: ilm's pin follows VDD (PMOS diode above)
-* ---- wire loads until drawn
-XC1 ilm VSS cparasitic c=5f
-XC2 il1 VSS cparasitic c=5f
-XC3 il2 VSS cparasitic c=5f
-XC4 il3 VSS cparasitic c=5f
-XC5 il4 VSS cparasitic c=5f
-XC6 it1 VSS cparasitic c=5f
-XC7 it2 VSS cparasitic c=5f
-XC8 it3 VSS cparasitic c=5f
-XC9 it4 VSS cparasitic c=5f
 .ends ltc_source

@@ -1,0 +1,288 @@
+# htc_source layout: SG13_dev PCells placed one by one, wiring drawn as plain shapes
+import os
+
+import pya
+
+ly = pya.Layout()
+ly.technology_name = "sg13g2"
+ly.dbu = 0.001
+top = ly.create_cell("htc_source")
+
+LAYERS = {
+    "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "NWell": (31, 0), "pSD": (14, 0),
+    "Metal1": (8, 0), "Via1": (19, 0), "Metal2": (10, 0), "Via2": (29, 0),
+    "Metal3": (30, 0), "Via3": (49, 0), "Metal4": (50, 0),
+    "Metal3.pin": (30, 2), "Metal4.pin": (50, 2),
+}
+L = {name: ly.layer(*spec) for name, spec in LAYERS.items()}
+
+
+def rect(name, x0, y0, x1, y1):
+    top.shapes(L[name]).insert(pya.DBox(min(x0, x1), min(y0, y1), max(x0, x1), max(y0, y1)))
+
+
+def via(n, x, y):
+    rect(f"Via{n}", x - 0.095, y - 0.095, x + 0.095, y + 0.095)
+    lower = 0.195 if n == 1 else 0.145
+    rect(f"Metal{n}", x - 0.145, y - lower, x + 0.145, y + lower)
+    rect(f"Metal{n + 1}", x - 0.145, y - 0.145, x + 0.145, y + 0.145)
+
+
+def stack(x, y):
+    """Metal1 to Metal4 at one point, with pads big enough for the area rules."""
+    for n in (1, 2, 3):
+        via(n, x, y)
+    for n in (2, 3):
+        rect(f"Metal{n}", x - 0.2, y - 0.2, x + 0.2, y + 0.2)
+
+
+variants = {}
+
+
+def pcell(kind, **params):
+    key = (kind, tuple(sorted(params.items())))
+    if key not in variants:
+        variants[key] = ly.create_cell(kind, "SG13_dev", params)
+    return variants[key]
+
+
+def shapes_of(cell, name, trans):
+    found = {}
+    it = cell.begin_shapes_rec(L[name])
+    while not it.at_end():
+        box = it.shape().dbbox().transformed(it.dtrans()).transformed(trans)
+        found[(round(box.left, 3), round(box.bottom, 3), round(box.right, 3), round(box.top, 3))] = box
+        it.next()
+    return sorted(found.values(), key=lambda b: (b.left, b.bottom))
+
+
+class Mos:
+    """One PCell instance, its active top-left at (x, y); strips (S, D, S, ...) and gates."""
+
+    def __init__(self, kind, w, l, x, y, rot=0):
+        cell = pcell(kind, w=w, l=l, ng=1)
+        act = cell.dbbox_per_layer(L["Activ"])
+        if rot == 90:
+            trans = pya.DTrans(pya.DTrans.R90, pya.DVector(x + act.top, y - act.right))
+        else:
+            trans = pya.DTrans(pya.DVector(x - act.left, y - act.top))
+        top.insert(pya.DCellInstArray(cell.cell_index(), trans))
+        self.act = act.transformed(trans)
+        self.strips = [b for b in shapes_of(cell, "Metal1", trans) if b.overlaps(self.act)]
+        self.gates = shapes_of(cell, "GatPoly", trans)
+        if rot == 90:
+            self.strips.sort(key=lambda b: b.bottom)
+
+
+def gate_pad(dev, gate, side=+1):
+    """Poly tab and contact above (side +1) or below the active; returns the M1 pad centre."""
+    x = gate.center().x
+    edge = dev.act.top if side > 0 else dev.act.bottom
+    rect("GatPoly", x - 0.15, edge, x + 0.15, edge + 0.70 * side)
+    rect("Cont", x - 0.08, edge + 0.45 * side, x + 0.08, edge + 0.61 * side)
+    rect("Metal1", x - 0.15, edge + 0.36 * side, x + 0.15, edge + 0.70 * side)
+    return x, edge + 0.53 * side
+
+
+def gate_line(x0, x1, edge, side=+1):
+    rect("Metal1", x0 - 0.15, edge + 0.36 * side, x1 + 0.15, edge + 0.70 * side)
+
+
+def strip_end(strip, side):
+    x = strip.center().x
+    if strip.height() < 0.7:
+        return x, strip.center().y
+    return x, (strip.top - 0.2) if side > 0 else (strip.bottom + 0.2)
+
+
+# ---- channels: M3 tracks, M2 stubs, M4 risers
+tracks = {}
+m2 = []
+
+
+def channel(name, y0, nets, pitch=0.56):
+    for i, net in enumerate(nets):
+        tracks[(name, net)] = [y0 + i * pitch, []]
+
+
+def stub(x, y, chan, net):
+    ty, xs = tracks[(chan, net)]
+    via(1, x, y)
+    rect("Metal2", x - 0.1, y, x + 0.1, ty)
+    via(2, x, ty)
+    xs.append(x)
+    m2.append((x - 0.145, min(y, ty) - 0.195, x + 0.145, max(y, ty) + 0.195, net))
+
+
+RISERS = ["VDD", "VSS", "pb", "d", "x"]
+riser_x = {net: 0.6 + 0.6 * i for i, net in enumerate(RISERS)}
+riser_y = {net: [] for net in RISERS}
+PORTS = ["ih1", "ih2", "ih3", "ih4"]
+EDGE = 0.0
+
+channel("D", -5.9, ["VSS", "x"], pitch=-0.56)
+channel("B", 1.3, ["ih1", "ih2", "ih3", "ih4", "pch", "st", "VSS", "x", "d", "pb",
+                   "h1", "h2", "h3", "h4"])
+channel("A", 30.4, ["pb", "d"])
+
+# ---- 1:8 pair: MPA (A) against the diode MPB (B), end dummies
+P1_ROW = "DBBBBABBBBD"
+P1_TOP = 29.0
+units = [Mos("pmos", "8u", "8u", 6.5 + 9.28 * i, P1_TOP) for i in range(len(P1_ROW))]
+for kind, dev in zip(P1_ROW, units):
+    source, drain = dev.strips
+    gx, gy = gate_pad(dev, dev.gates[0])
+    rect("Metal1", source.left, 19.6, source.right, source.bottom + 0.2)
+    if kind == "D":
+        rect("Metal1", source.left, source.top - 0.2, gx, gy)
+        rect("Metal1", drain.left, 19.6, drain.right, drain.bottom + 0.2)
+    elif kind == "B":
+        rect("Metal1", drain.left, drain.top - 0.2, drain.right, gy + 0.17)
+    else:
+        stub(*strip_end(drain, +1), "A", "d")
+gate_line(units[1].gates[0].center().x, units[-2].strips[1].center().x, P1_TOP)
+stub(units[5].gates[0].center().x + 2.0, P1_TOP + 0.53, "A", "pb")
+
+# ---- output legs MH1..MH4, two units each, mirrored about the centre; gates below
+P2_ROW = ["D", "h1", "h2", "h3", "h4", "h4", "h3", "h2", "h1", "D"]
+P2_TOP = 18.2
+units = [Mos("pmos", "8u", "8u", 11.14 + 9.28 * i, P2_TOP) for i in range(len(P2_ROW))]
+for net, dev in zip(P2_ROW, units):
+    source, drain = dev.strips
+    gx, gy = gate_pad(dev, dev.gates[0], -1)
+    rect("Metal1", source.left, source.top - 0.2, source.right, 19.6)
+    if net == "D":
+        rect("Metal1", source.left, source.bottom + 0.2, gx, gy)
+        rect("Metal1", drain.left, drain.top - 0.2, drain.right, 19.6)
+    else:
+        stub(*strip_end(drain, -1), "B", net)
+gate_line(units[1].gates[0].center().x, units[-2].gates[0].center().x, P2_TOP - 8.0, -1)
+stub(units[5].gates[0].center().x - 2.0, P2_TOP - 8.53, "B", "pb")
+
+# ---- cascodes MH1C..MH4C, bias diode MPCH, start-up pull-up MS1
+P3_ROW = [("h1", "ih1"), ("h1", "ih1"), ("h2", "ih2"), ("h2", "ih2"),
+          ("h3", "ih3"), ("h3", "ih3"), ("h4", "ih4"), ("h4", "ih4")]
+x = 6.5
+pch = []
+for source_net, drain_net in P3_ROW:
+    dev = Mos("pmos", "8u", "2u", x, 0.0)
+    source, drain = dev.strips
+    pch.append(gate_pad(dev, dev.gates[0]))
+    stub(*strip_end(source, +1), "B", source_net)
+    stub(*strip_end(drain, +1), "B", drain_net)
+    x = dev.act.right + 0.6
+dev = Mos("pmos", "1u", "10u", x, 0.0)
+source, drain = dev.strips
+pch.append(gate_pad(dev, dev.gates[0]))
+rect("Metal1", drain.left, drain.top - 0.2, drain.right, 0.70)
+rect("Metal1", source.center().x - 0.1, -8.95, source.center().x + 0.1, source.top)
+gate_line(pch[0][0], drain.center().x, 0.0)
+stub(*pch[-1], "B", "pch")
+dev = Mos("pmos", "0.15u", "20u", dev.act.right + 0.6, 0.0)
+source, drain = dev.strips
+rect("Metal1", source.center().x - 0.1, -8.95, source.center().x + 0.1, source.top)
+stub(*strip_end(drain, +1), "B", "st")
+stub(*gate_pad(dev, dev.gates[0]), "B", "VSS")
+P3_RIGHT = dev.act.right
+
+# ---- NMOS: MN1 and its copy MN5, start-up MS2 and MS3
+N_ROW = [("3u", "4u", "x", "d", "VSS"), ("3u", "4u", "x", "pch", "VSS"),
+         ("0.3u", "2u", "st", "pb", "x"), ("2u", "0.5u", "d", "st", "VSS")]
+x = 67.0
+pads = {}
+for w, l, gate, drain_net, source_net in N_ROW:
+    dev = Mos("nmos", w, l, x, 0.0)
+    source, drain = dev.strips
+    pads.setdefault(gate, []).append(gate_pad(dev, dev.gates[0]))
+    stub(*strip_end(drain, +1), "B", drain_net)
+    stub(*strip_end(source, -1), "D", source_net)
+    x = dev.act.right + 0.6
+gate_line(pads["x"][0][0], pads["x"][1][0], 0.0)
+stub(*pads["x"][0], "B", "x")
+stub(*pads["st"][0], "B", "st")
+
+# follower MN2 on its side, one 20u finger as drawn in the schematic; gate tab on the left
+dev = Mos("nmos", "20u", "1u", x + 0.2, 0.0, rot=90)
+source, drain = dev.strips
+stub(*strip_end(drain, +1), "B", "pb")
+stub(*strip_end(source, -1), "D", "x")
+y = dev.gates[0].center().y
+rect("GatPoly", dev.act.left - 0.7, y - 0.25, dev.act.left, y + 0.25)
+rect("Cont", dev.act.left - 0.53, y - 0.08, dev.act.left - 0.37, y + 0.08)
+rect("Metal1", dev.act.left - 0.6, y - 0.16, dev.act.left - 0.3, 0.70)
+gate_line(pads["d"][0][0], dev.act.left - 0.45, 0.0)
+stub(dev.act.left - 0.45, y, "B", "d")
+
+# ---- substrate tie
+tie = pcell("ptap1", w="101u", l="0.6u")
+top.insert(pya.DCellInstArray(tie.cell_index(), pya.DTrans(pya.DVector(8.0, -11.6))))
+stub(90.0, -11.3, "D", "VSS")
+
+# ---- rsil: 24 segments of 100u in series, two dummy strips on each side
+# The kit's rsil PCell draws no bends, so b = 23 becomes b + 1 straight segments joined in
+# Metal1, each with the schematic's l. Each dummy strip is shorted along its length and
+# tied to VSS, so LVS drops it.
+RES_Y = -32.85
+res = pcell("rsil", w="0.5u", l="100u", NumberOfSegments=24, SegmentConnection="Serial",
+            SegmentSpacing="0.8u")
+top.insert(pya.DCellInstArray(res.cell_index(), pya.DTrans(pya.DTrans.R90, pya.DVector(108.0, RES_Y))))
+dummy = pcell("rsil", w="0.5u", l="100u", NumberOfSegments=1)
+for j in (-2, -1, 24, 25):
+    y = RES_Y + 0.8 * j
+    top.insert(pya.DCellInstArray(dummy.cell_index(), pya.DTrans(pya.DTrans.R90, pya.DVector(108.0, y))))
+    rect("Metal1", 7.67, y + 0.15, 108.33, y + 0.35)
+    rect("Metal1", 108.2, y + 0.15, 109.3, y + 0.35)
+rect("Metal1", 108.2, RES_Y + 0.12, 109.3, RES_Y + 0.38)
+rect("Metal1", 109.1, RES_Y - 1.6 + 0.15, 109.3, RES_Y + 0.8 * 25 + 0.35)
+stub(109.2, RES_Y + 0.8 * 25 + 0.25, "D", "VSS")
+stub(108.2, RES_Y + 0.8 * 23 + 0.25, "D", "x")
+
+# ---- VDD buses, n-wells and their ties
+rect("Metal1", riser_x["VDD"] - 0.145, 19.35, 108.2, 19.85)
+rect("Metal1", riser_x["VDD"] - 0.145, -9.2, P3_RIGHT, -8.7)
+for y in (19.6, -8.95):
+    stack(riser_x["VDD"], y)
+    riser_y["VDD"].append(y)
+for k in range(0, 11, 2):
+    x = 8.5 + 9.28 * k
+    tap = pcell("ntap1", w="1u", l="1u")
+    top.insert(pya.DCellInstArray(tap.cell_index(), pya.DTrans(pya.DVector(x, 19.1))))
+for x in range(8, 64, 13):
+    tap = pcell("ntap1", w="1u", l="1u")
+    top.insert(pya.DCellInstArray(tap.cell_index(), pya.DTrans(pya.DVector(x, -10.0))))
+rect("NWell", 5.8, 9.8, 108.8, 29.4)
+rect("NWell", 5.8, -10.5, P3_RIGHT + 0.7, 0.4)
+rect("pSD", 6.32, 20.7, 108.16, 29.3)
+rect("pSD", 10.96, 9.9, 103.52, 18.5)
+rect("pSD", 6.32, -8.3, P3_RIGHT + 0.18, 0.3)
+
+# ---- tracks, risers and port labels
+for (chan, net), (y, xs) in tracks.items():
+    if not xs:
+        continue
+    x0, x1 = min(xs), max(xs)
+    if net in riser_x:
+        x0 = min(x0, riser_x[net])
+        via(3, riser_x[net], y)
+        riser_y[net].append(y)
+    if net in PORTS:
+        x0 = EDGE
+        rect("Metal3.pin", EDGE, y - 0.1, EDGE + 0.4, y + 0.1)
+        top.shapes(L["Metal3.pin"]).insert(pya.DText(net, pya.DTrans(pya.DVector(EDGE + 0.2, y))))
+    rect("Metal3", x0 - 0.145, y - 0.1, x1 + 0.145, y + 0.1)
+for net, ys in riser_y.items():
+    x = riser_x[net]
+    rect("Metal4", x - 0.1, min(ys) - 0.5, x + 0.1, max(ys) + 0.5)
+    if net in ("VDD", "VSS"):
+        rect("Metal4.pin", x - 0.1, max(ys), x + 0.1, max(ys) + 0.5)
+        top.shapes(L["Metal4.pin"]).insert(pya.DText(net, pya.DTrans(pya.DVector(x, max(ys) + 0.25))))
+
+# Metal2 stubs of different nets must clear 0.21 um; stop here rather than in LVS.
+for i, a in enumerate(m2):
+    for b in m2[i + 1:]:
+        if a[4] != b[4]:
+            if a[0] - 0.21 < b[2] and b[0] - 0.21 < a[2] and a[1] - 0.21 < b[3] and b[1] - 0.21 < a[3]:
+                raise RuntimeError(f"Metal2 stubs of {a[4]} and {b[4]} clash near x = {a[0]:.2f}, {b[0]:.2f}")
+
+os.makedirs("build/layout", exist_ok=True)
+ly.write("build/layout/htc_source.gds")
