@@ -4,6 +4,7 @@
 #   make sim BENCH=line CORNER=ss_cold
 #   make layout                   build/layout/*.gds from layout/*.py (KLayout, the kit's PCells)
 #   make png                      doc/layout_*.png from those GDS files
+#   make crossings                every block's shortest bench and the trim at the crossings (outside CI)
 # signoff is the project's sign-off tool (signoff help); only SIGNOFF PASS is signed off.
 
 PYTHON ?= python3
@@ -13,9 +14,9 @@ CONFIGS := $(wildcard signoff/*.toml)
 # the configurations that signoff runs: every .toml in signoff/ but the included limits
 RUN_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r
-LAYOUTS := clip_module weight_dac
+LAYOUTS := ltc_source htc_source clip_module weight_dac
 
-.PHONY: run test pytest signoff sim cases layout png
+.PHONY: run test pytest signoff sim cases layout png crossings
 
 run:
 	signoff sim signoff/lietrim.toml trim --corner tt --samples 0 --out build/run
@@ -47,4 +48,12 @@ build/layout/%.gds: layout/%.py
 	$(KLAYOUT) $<
 
 png: layout
-	$(KLAYOUT) layout/png.py
+	$(KLAYOUT) layout/png.py -rd cells="$(LAYOUTS)"
+
+# the crossings that the ranges allow (crossings/corners.toml); results in build/crossings/*/spec/table.md
+CROSSINGS := ss_resbcs,ff_reswcs,ss_cold_hiv,ff_hot_lowv
+crossings: layout
+	signoff sim crossings/lietrim.toml rt ltc_zero htc_zero main_dac line compliance startup leak trim \
+	  --corner $(CROSSINGS) --samples 0 --out build/crossings/lietrim
+	signoff sim crossings/clip_module.toml clip_out clip_off --corner $(CROSSINGS) --out build/crossings/clip_module
+	signoff sim crossings/weight_dac.toml dac_half --corner $(CROSSINGS) --out build/crossings/weight_dac
