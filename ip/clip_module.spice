@@ -14,6 +14,10 @@
 * sg13_lv_nmos in weak inversion changes its current by about 10 %/0.2 V of V_DS (4u/4u at
 * 1 uA), which put a 0.2 uA offset on g in a first plain-device version; the self-cascode
 * cuts this to about 0.3 %/0.2 V above 0.3 V of V_DS.
+* Keep-alive: MNK copies a small share of il into the PMOS diode MPK, and MPK2 feeds 2.5..9 nA
+* of it into y, so an off module's g diode, output stack and weight DAC still carry a defined
+* current. With nothing but leakage there, the DC operating point of the whole IP did not
+* converge at ss and fs (doc/design-notes.md, convergence). It adds to the module's floor.
 * Mirrors that must be off when ih < it (MP1/MP2, MN3/MN6) have W/L of 0.1 or less
 * (MN3/MN6: the lower device, which sets the off current, has W/L 0.05), so the hot-end
 * floor at ff and 110 C stays near 3 nA, 0.3 % of u (the limit is 1 %).
@@ -39,4 +43,8 @@ XMN6A m6 y s6 VSS sg13_lv_nmos w=0.5u l=10u ng=1 m=1 as=0.17p ad=0.17p ps=1.68u 
 XMN6B iout y m6 VSS sg13_lv_nmos w=8u l=1u ng=1 m=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u ; g copy, upper: as MN3B; needs V(iout) >= 0.3 V
 XMN7A m7 il VSS VSS sg13_lv_nmos w=1u l=4u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; il copy, lower: as MN5A, sets the clip level when g > il
 XMN7B s6 il m7 VSS sg13_lv_nmos w=16u l=1u ng=1 m=1 as=5.44p ad=5.44p ps=32.68u pd=32.68u ; il copy, upper: as MN5B
+* keep-alive into y: a small share of il, about 0.4 % of u at tt
+XMNK  kn il VSS VSS sg13_lv_nmos w=0.15u l=16u ng=1 m=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u ; W/L 1/107: about 60 nA at tt
+XMPK  kn kn VDD VDD sg13_lv_pmos w=0.3u l=2u ng=1 m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; diode, W/L 0.15
+XMPK2 y  kn VDD VDD sg13_lv_pmos w=0.15u l=16u ng=1 m=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u ; W/L 1/107: 1/16 of the diode, about 4 nA at tt
 .ends clip_module
