@@ -174,5 +174,43 @@ riser(mn6, T_IOUT)
 rect("Metal2", mn6["drain"] - 0.145, T_IOUT - 0.1, RIGHT, T_IOUT + 0.1)
 label("Metal2", RIGHT - 0.3, T_IOUT, "iout")
 
+# keep-alive leg: MNK upright beside tier 2, MPK and MPK2 in the PMOS well grown upwards
+XNK, YNK = X0 + 4 * PITCH + 0.55, 25.9
+XPK, YPK = pmos[0] + 1.46, YP + 10.9
+XPK2, YPK2 = RIGHT - 0.31, YP + 1.4
+Y_KN = YNK + 16.59
+device("nmos", {"w": "0.15u", "l": "16u", "ng": 1}, XNK, YNK, 1)
+device("pmos", {"w": "0.3u", "l": "2u", "ng": 1}, XPK, YPK, 1)
+device("pmos", {"w": "0.15u", "l": "16u", "ng": 1}, XPK2, YPK2, 1)
+rect("NWell", XP - 0.7, YP - 2.1, RIGHT, YPK2 + 17.05)
+rect("pSD", XP - 0.3, YP - 0.18, XPK2 + 0.225, YPK2 + 16.92)
+
+# MNK: source on the tier 2 tap, gate from the il line
+rect("Metal1", XNK - 1.15, YNK + 0.02, XNK - 0.02, YNK + 0.28)
+rect("GatPoly", XNK, YNK + 0.95, XNK + 0.45, YNK + 1.25)
+poly_contact(XNK + 0.30, YNK + 1.10)
+rect("Metal1", XNK + 0.17, T_IL, XNK + 0.43, YNK + 1.23)
+via1(XNK + 0.30, T_IL)
+rect("Metal2", XNK + 0.155, T_IL - 0.1, mn5["drain"], T_IL + 0.1)
+
+# kn: MNK drain, MPK diode, MPK2 gate
+rect("Metal1", XNK - 0.28, Y_KN - 0.13, XPK2 - 0.56, Y_KN + 0.13)
+rect("Metal1", XPK - 0.26, YPK + 2.45, XPK, Y_KN)
+rect("GatPoly", XPK + 0.1, YPK + 0.9, XPK + 0.59, YPK + 1.2)
+poly_contact(XPK + 0.44, YPK + 1.05)
+rect("Metal1", XPK + 0.31, YPK + 0.92, XPK + 0.57, Y_KN)
+rect("GatPoly", XPK2 - 0.84, Y_KN - 0.15, XPK2 - 0.35, Y_KN + 0.15)
+poly_contact(XPK2 - 0.69, Y_KN)
+
+# VDD: MPK onto the first dummy's top, MPK2 onto the last dummy's strip
+rect("Metal1", XPK - 0.26, YP + 10.5, XPK, YPK + 0.23)
+rect("Metal1", pmos[3] + 1.20, YPK2 + 0.02, XPK2 - 0.02, YPK2 + 0.28)
+
+# y: MPK2 drain over Metal2 to MP2's
+via1(XPK2 - 0.15, YPK2 + 16.59)
+rect("Metal1", XPK2 - 0.295, YPK2 + 16.4, XPK2 - 0.005, YPK2 + 16.735)
+rect("Metal2", XPK2 - 0.25, yc2 - 0.1, XPK2 - 0.05, YPK2 + 16.69)
+rect("Metal2", mp2 + 0.5, yc2 - 0.1, XPK2 - 0.05, yc2 + 0.1)
+
 os.makedirs("build/layout", exist_ok=True)
 ly.write("build/layout/clip_module.gds")
