@@ -1,4 +1,4 @@
-Lietrim clip module alone: f = min(max(ih - it, 0), il) at ih = 2.5 uA, it = 2 uA, il = 1 uA
+Lietrim clip module alone: the rise of f = min(max(ih - it, 0), il) from ih = 1 uA (off) to 2.5 uA, it = 2 uA, il = 1 uA
 Vsup vdd 0 {vdd}
 
 * inputs from VDD, each with a 1 GOhm source impedance
@@ -16,9 +16,17 @@ VOUT diode iout 0
 XLOAD diode diode vdd vdd sg13_lv_pmos w=32u l=8u ng=1 m=1 as=10.9p ad=10.9p ps=64.7u pd=64.7u
 
 .control
+* off first (the floor: leakage and the keep-alive leg), then half on
+alter Iih dc=1u
 op
+let i_off = i(VOUT)
+set i_off = "$&i_off"
+alter Iih dc=2.5u
+op
+let rise_ua = (i(VOUT) - $i_off)*1e6
 let iout_ua = i(VOUT)*1e6
 let vout_v = v(iout)
+echo "rise_ua = $&rise_ua"
 echo "iout_ua = $&iout_ua"
 echo "vout_v = $&vout_v"
 .endc
