@@ -3,7 +3,7 @@
 * (8 units) through the follower MN2: I_B = Vgs1(I_B/8)/R. MN1 sits in weak inversion,
 * where Vgs falls about 1 mV/K: I_HTC's TC is about -0.6 %/K at tt (TC(Vgs) minus TC_R).
 * R is the same rsil string as the low-TC source's, so R cancels in r = I_HTC/u
-* (docs/design-notes.md, high-TC source: why a resistor; design-review.md, last paragraph).
+* (doc/design-notes.md, high-TC source: why a resistor; Design review of the Lietrim plan, last paragraph of its first part).
 * Output legs: 2 units each (I_HTC = 2u at tt, 27 C), each with a low-voltage PMOS cascode.
 .subckt htc_source VDD VSS ih1 ih2 ih3 ih4
 * ---- core

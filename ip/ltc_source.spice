@@ -1,10 +1,10 @@
 * ltc_source: the low-TC unit current u, a self-biased beta multiplier in weak inversion.
 * u = U_T*ln(K)/R (K = 8). R is one rsil string (TC_R +0.31 %/K against 1/T = +0.33 %/K at
 * 300 K), so TC(u) stays small and positive; the same rsil unit string sets the high-TC
-* source, so R cancels in r = I_HTC/u (architecture.md, budgets: ratio window).
+* source, so R cancels in r = I_HTC/u (Lietrim architecture, "Budgets": the ratio window).
 * One NMOS cascode on the K device and one PMOS cascode on the mirror device: the two core
 * drains that move with VDD; sg13_lv_nmos shows V_A of 3-14 V even at L = 16 um, and the
-* uncascoded core moved u by 6 % over 1.08-1.32 V (docs/design-notes.md, line).
+* uncascoded core moved u by 6 % over 1.08-1.32 V (doc/design-notes.md, line).
 * Core branches carry 2 units (2u); every output leg is 1 unit of the same PMOS (u).
 * Ports: ilm sinks u (NMOS, cascoded); il1..il4 source u; it_n sources n*u (PMOS).
 .subckt ltc_source VDD VSS ilm il1 il2 il3 il4 it1 it2 it3 it4

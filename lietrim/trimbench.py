@@ -1,54 +1,36 @@
-"""The trim bench: block curves, the trim procedure, then the trimmed circuit swept.
+"""The trim bench: block curves, the trim, then the trimmed circuit swept, all in one draw.
 
-Run by signoff as a command bench, once per corner and mismatch sample; it reads
-$SIGNOFF_HEADER (models, corner, seed), $SIGNOFF_NETLIST (the leaf cells) and works in
-$SIGNOFF_DIR. Everything happens in one ngspice process (lietrim.sim), so the curves, the
-trim and the trimmed sweeps all see one mismatch draw; at the end the all-zero curve is
-simulated again and must repeat (draw_check_pct).
-
-At 1.2 V, -40 to 85 C in 5 K steps and at 27 C: the output with every code bit 0, then
-with each of the 26 bits alone (superposition). The trim (lietrim.trim) picks the codes;
-the trimmed circuit is then swept over the same points at 1.08, 1.2 and 1.32 V.
-
-Printed figures (lietrim/measure.py computes each deviation):
-  err_1v2_pct     worst |I - 20 uA| / 20 uA over -40..85 C at 1.2 V
-  iout27_err_pct  (I(27 C, 1.2 V) - 20 uA) / 20 uA, signed
-  tc_1v2_pct      worst |I(T) - I(27 C)| / I(27 C) at 1.2 V
-  tc_1v08_pct     the same at 1.08 V, against I(27 C, 1.2 V)
-  tc_1v32_pct     the same at 1.32 V, against I(27 C, 1.2 V)
-  main_code, w1_code..w4_code, and checks: superposition_pct (the curves' prediction of the
-  trimmed output against its simulation, worst over -40..85 C, share of 20 uA) and
-  draw_check_pct.
-Exit status 1 when a simulation, the trim or a check fails.
+signoff runs it once per corner and mismatch sample, with $SIGNOFF_HEADER, $SIGNOFF_NETLIST
+and $SIGNOFF_DIR set. The curves, the trim and the sweeps share one ngspice process, so
+they see one mismatch draw, and the all-zero curve is simulated once more at the end to
+show it (draw_check_pct). Exit status 1 when a simulation, the trim or a check fails.
 """
 
 from __future__ import annotations
 
 import os
+import re
+import subprocess
 import sys
 
 import numpy as np
 
 from lietrim import measure
-from lietrim.curves import Curves, CurveError, MAIN_COLUMNS, N_MAIN_BITS, N_MODULES, N_WEIGHT_BITS
+from lietrim.curves import Curves, CurveError, N_MAIN_BITS, N_MODULES, N_WEIGHT_BITS
 from lietrim.sim import Ngspice, SimError
 from lietrim.trim import TrimError, trim
 
 TARGET = 20e-6
 GRID = (-40.0, 85.0, 5.0)
+T_ROOM = 27.0
+ROOM_STEPS = 8  # -40 to 27 C in steps of 8.375 K, exact in binary
 SUPPLIES = (1.08, 1.2, 1.32)
-OUT_BIAS = 0.6  # the output pin's voltage during the trim and the sweeps, mid-compliance
+OUT_BIAS = 0.6  # mid-compliance
 # A new mismatch draw moves the output by about 1 %; solving the same circuit twice agrees
 # to the solver's tolerance (reltol = 1e-4, 0.01 %). Between the two lies the bar.
 DRAW_CHECK_MAX_PCT = 0.01
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-
-
-def _on_grid(t: float, grid) -> bool:
-    start, stop, step = grid
-    k = (t - start) / step
-    return start <= t <= stop and abs(k - round(k)) < 1e-9
 
 
 def main_sources() -> list[str]:
@@ -59,9 +41,9 @@ def weight_sources(n: int) -> list[str]:
     return [f"VCW{n}{j}" for j in range(N_WEIGHT_BITS)]
 
 
-def netlist(header: str, cells: str) -> list[str]:
+def netlist(header: str, cells: str, nodeset: str | None = None) -> list[str]:
     """The bench circuit: the IP in its fixture, supply and output held by sources."""
-    return [
+    lines = [
         "* lietrim trim bench, written by lietrim/trimbench.py for one run",
         f".include {header}",
         f".include {cells}",
@@ -72,6 +54,45 @@ def netlist(header: str, cells: str) -> list[str]:
         f"VOUT out 0 {OUT_BIAS}",
         ".options method=gear reltol=1e-4",
     ]
+    if nodeset:
+        lines.append(f".include {nodeset}")
+    return lines
+
+
+_NODE = re.compile(r"^\s*(\S+)\s*=\s*(\S+)\s*$")
+# nets whose voltage follows a code bit (the pins, and each main or weight leg between its
+# PMOS and its switch): a start held there fights the bit and costs more than it saves
+_CODE_NETS = re.compile(r"^(c[mw]\d+|d[mw]\d+|m[0-5]|w[1-4]_[0-4])$|"
+                        r"\.xsum\.[xy][0-5]$|\.xwd[1-4]\.(d|ma)[0-4]$")
+
+
+def write_nodeset(header: str, cells: str, path: str) -> int:
+    """The operating point at the grid's cold end, all codes 0, as .nodeset lines.
+
+    From nothing, every sweep's first point at -40 C takes about a thousand Newton
+    iterations and a sweep that ends there walking down is as slow; from this start the
+    whole sweep up takes about a hundred. The values only guide the solver; the circuit
+    that is trimmed solves its own points. This runs in a process of its own, so the
+    trimmed circuit is loaded once, with its own draw."""
+    spice = Ngspice(log_path=path + ".log")
+    spice.load(netlist(header, cells))
+    spice.dc_temp(GRID[0], GRID[0], 1.0, vectors=["vout#branch"])
+    out = spice.command("print all")
+    lines = []
+    for line in out:
+        found = _NODE.match(line)
+        if not found:
+            continue
+        name, value = found.groups()
+        if "#" in name or name in ("temp-sweep", "vsrc", "out") or _CODE_NETS.search(name):
+            continue
+        lines.append(f".nodeset v({name})={float(value):.6g}")
+    if not lines:
+        raise SimError("the operating point gave no node voltages for the nodeset")
+    with open(path, "w") as f:
+        f.write("* cold-end operating point as a start, written by lietrim/trimbench.py\n")
+        f.write("\n".join(lines) + "\n")
+    return len(lines)
 
 
 class Bench:
@@ -87,59 +108,51 @@ class Bench:
         for n in range(1, N_MODULES + 1):
             self.set_bits(weight_sources(n), weights[n - 1])
 
-    def sweep(self, grid) -> tuple[np.ndarray, np.ndarray]:
-        """The output over the grid, with 27 C added where the 5 K grid misses it."""
-        temps, iouts = [], []
-        parts = [grid] + ([] if _on_grid(27.0, grid) else [(27.0, 27.0, 1.0)])
-        for part in parts:
-            res = self._dc(part, grid)
-            temps.append(res["temp"])
-            iouts.append(-res["vout#branch"])  # the output sinks current from the source
-        temp, iout = np.concatenate(temps), np.concatenate(iouts)
+    def sweep(self) -> tuple[np.ndarray, np.ndarray]:
+        """The output on the grid and at 27 C, both sweeps walking up from the cold end."""
+        start, stop, step = GRID
+        grid = self._dc(start, stop, step)
+        room = self._dc(start, T_ROOM, (T_ROOM - start) / ROOM_STEPS)
+        temp = np.append(grid["temp"], room["temp"][-1])
+        iout = -np.append(grid["vout#branch"], room["vout#branch"][-1])  # a sink
         order = np.argsort(temp, kind="stable")
         return temp[order], iout[order]
 
-    def _dc(self, part, grid) -> dict[str, np.ndarray]:
-        """One temperature sweep. Its first operating point is solved from nothing (gmin and
-        source stepping, then a transient); a self-biased loop can defeat that at one
-        temperature and code. Then the same points are solved once more from another start:
-        a grid from its other end, the lone 27 C point by walking up from the grid's start
-        in 1 K steps. Each retry is printed; a second failure stops the bench."""
-        start, stop, step = part
+    def _dc(self, start: float, stop: float, step: float) -> dict[str, np.ndarray]:
+        """One temperature sweep; if it does not start, the same points once more from the
+        other end (printed), and a second failure stops the bench."""
         try:
             return self.spice.dc_temp(start, stop, step, vectors=["vout#branch"])
         except SimError as exc:
             why = str(exc)[:80].replace("=", ":")  # a note must not read as a figure
-            print(f"# sweep {start:g} to {stop:g} C did not start ({why}...); solved again from another start")
-        if start == stop:
-            res = self.spice.dc_temp(grid[0], start, 1.0, vectors=["vout#branch"])
-            return {k: v[-1:] for k, v in res.items()}
+            print(f"# sweep {start:g} to {stop:g} C did not start ({why}...); solved again"
+                  " from the other end")
         res = self.spice.dc_temp(stop, start, -step, vectors=["vout#branch"])
         return {k: v[::-1] for k, v in res.items()}
 
     def curves(self) -> Curves:
         self.spice.alter_dc("Vsup", 1.2)
         self.set_codes(0, [0, 0, 0, 0])
-        temp, i0 = self.sweep(GRID)
+        temp, i0 = self.sweep()
         m = np.zeros((N_MAIN_BITS, len(temp)))
         for k, src in enumerate(main_sources()):
             self.spice.alter_dc(src, 1)
-            m[k] = self.sweep(GRID)[1] - i0
+            m[k] = self.sweep()[1] - i0
             self.spice.alter_dc(src, 0)
         w = np.zeros((N_MODULES, N_WEIGHT_BITS, len(temp)))
         for n in range(1, N_MODULES + 1):
             for j, src in enumerate(weight_sources(n)):
                 self.spice.alter_dc(src, 1)
-                w[n - 1, j] = self.sweep(GRID)[1] - i0
+                w[n - 1, j] = self.sweep()[1] - i0
                 self.spice.alter_dc(src, 0)
         return Curves(temp_c=temp, i0=i0, m=m, w=w)
 
 
 def figures(sweeps: dict[float, tuple[np.ndarray, np.ndarray]]) -> dict[str, float]:
     temp, i12 = sweeps[1.2]
-    idx27 = np.flatnonzero(np.isclose(temp, 27.0, atol=1e-6))
+    idx27 = np.flatnonzero(np.isclose(temp, T_ROOM, atol=1e-6))
     if len(idx27) != 1:
-        raise ValueError("the sweep grid has no 27 C point")
+        raise ValueError("the sweep has no 27 C point")
     i27 = float(i12[idx27[0]])
     return {
         "err_1v2_pct": measure.worst_dev_pct(i12, TARGET),
@@ -151,8 +164,14 @@ def figures(sweeps: dict[float, tuple[np.ndarray, np.ndarray]]) -> dict[str, flo
 
 
 def run(header: str, cells: str, workdir: str) -> int:
+    nodeset = os.path.join(workdir, "nodeset.inc")
+    warm = subprocess.run([sys.executable, "-m", "lietrim.trimbench", "--nodeset", nodeset],
+                          cwd=ROOT, capture_output=True, text=True)
+    if warm.returncode != 0:
+        raise SimError(f"the cold-end start did not solve: {warm.stderr.strip()[-300:]}")
+
     spice = Ngspice(log_path=os.path.join(workdir, "ngspice.txt"))
-    spice.load(netlist(header, cells))
+    spice.load(netlist(header, cells, nodeset))
     bench = Bench(spice)
 
     curves = bench.curves()
@@ -161,28 +180,29 @@ def run(header: str, cells: str, workdir: str) -> int:
     result = trim(curves, target=TARGET)
     for note in result.notes:
         print(f"# {note}")
+    first = "/".join(str(c) for c in (result.first_main,) + result.first_weights)
+    print(f"# steps 1 to 3 gave {first}, predicted worst {result.first_worst_pct:.3f} %")
 
     bench.set_codes(result.main_code, list(result.weight_codes))
     sweeps = {}
     for vdd in SUPPLIES:
         spice.alter_dc("Vsup", vdd)
-        sweeps[vdd] = bench.sweep(GRID)
+        sweeps[vdd] = bench.sweep()
     with open(os.path.join(workdir, "trimmed.csv"), "w") as f:
         f.write("# trimmed output (A), written by lietrim/trimbench.py\n")
         f.write("temp_c,iout_1v08,iout_1v2,iout_1v32\n")
-        temp = sweeps[1.2][0]
-        for i, t in enumerate(temp):
-            f.write(f"{t:g},{sweeps[1.08][1][i]:.9e},{sweeps[1.2][1][i]:.9e},{sweeps[1.32][1][i]:.9e}\n")
+        for i, t in enumerate(sweeps[1.2][0]):
+            f.write(f"{t:g},{sweeps[1.08][1][i]:.9e},{sweeps[1.2][1][i]:.9e},"
+                    f"{sweeps[1.32][1][i]:.9e}\n")
 
     figs = figures(sweeps)
-    predicted = np.interp(sweeps[1.2][0], curves.temp_c,
-                          curves.predict(result.main_code, list(result.weight_codes)))
+    predicted = curves.predict(result.main_code, list(result.weight_codes))
+    figs["predicted_worst_pct"] = result.worst_pct
     figs["superposition_pct"] = float(np.max(np.abs(predicted - sweeps[1.2][1])) / TARGET * 100)
 
-    # The same draw throughout: the all-zero curve once more, point for point.
     spice.alter_dc("Vsup", 1.2)
     bench.set_codes(0, [0, 0, 0, 0])
-    _, i0_again = bench.sweep(GRID)
+    _, i0_again = bench.sweep()
     figs["draw_check_pct"] = float(np.max(np.abs(i0_again - curves.i0) / np.abs(curves.i0)) * 100)
 
     print(f"main_code = {result.main_code}")
@@ -197,7 +217,8 @@ def run(header: str, cells: str, workdir: str) -> int:
     return 0
 
 
-def main() -> int:
+def main(argv: list[str] | None = None) -> int:
+    args = sys.argv[1:] if argv is None else argv
     try:
         header = os.environ["SIGNOFF_HEADER"]
         cells = os.environ["SIGNOFF_NETLIST"]
@@ -206,6 +227,12 @@ def main() -> int:
         print(f"trimbench: {exc.args[0]} is not set (run it through signoff)", file=sys.stderr)
         return 2
     try:
+        if args[:1] == ["--nodeset"] and len(args) == 2:
+            write_nodeset(header, cells, args[1])
+            return 0
+        if args:
+            print("usage: python3 -m lietrim.trimbench [--nodeset FILE]", file=sys.stderr)
+            return 2
         return run(header, cells, workdir)
     except (SimError, TrimError, CurveError, ValueError) as exc:
         print(f"trimbench failed: {exc}", file=sys.stderr)
