@@ -9,8 +9,6 @@ show it (draw_check_pct). Exit status 1 when a simulation, the trim or a check f
 from __future__ import annotations
 
 import os
-import re
-import subprocess
 import sys
 
 import numpy as np
@@ -23,7 +21,7 @@ from lietrim.trim import TrimError, trim
 TARGET = 20e-6
 GRID = (-40.0, 85.0, 5.0)
 T_ROOM = 27.0
-ROOM_STEPS = 8  # -40 to 27 C in steps of 8.375 K, exact in binary
+ROOM_STEPS = 8  # 85 down to 27 C in steps of 7.25 K, exact in binary
 SUPPLIES = (1.08, 1.2, 1.32)
 OUT_BIAS = 0.6  # mid-compliance
 # A new mismatch draw moves the output by about 1 %; solving the same circuit twice agrees
@@ -41,9 +39,9 @@ def weight_sources(n: int) -> list[str]:
     return [f"VCW{n}{j}" for j in range(N_WEIGHT_BITS)]
 
 
-def netlist(header: str, cells: str, nodeset: str | None = None) -> list[str]:
+def netlist(header: str, cells: str) -> list[str]:
     """The bench circuit: the IP in its fixture, supply and output held by sources."""
-    lines = [
+    return [
         "* lietrim trim bench, written by lietrim/trimbench.py for one run",
         f".include {header}",
         f".include {cells}",
@@ -54,45 +52,6 @@ def netlist(header: str, cells: str, nodeset: str | None = None) -> list[str]:
         f"VOUT out 0 {OUT_BIAS}",
         ".options method=gear reltol=1e-4",
     ]
-    if nodeset:
-        lines.append(f".include {nodeset}")
-    return lines
-
-
-_NODE = re.compile(r"^\s*(\S+)\s*=\s*(\S+)\s*$")
-# nets whose voltage follows a code bit (the pins, and each main or weight leg between its
-# PMOS and its switch): a start held there fights the bit and costs more than it saves
-_CODE_NETS = re.compile(r"^(c[mw]\d+|d[mw]\d+|m[0-5]|w[1-4]_[0-4])$|"
-                        r"\.xsum\.[xy][0-5]$|\.xwd[1-4]\.(d|ma)[0-4]$")
-
-
-def write_nodeset(header: str, cells: str, path: str) -> int:
-    """The operating point at the grid's cold end, all codes 0, as .nodeset lines.
-
-    From nothing, every sweep's first point at -40 C takes about a thousand Newton
-    iterations and a sweep that ends there walking down is as slow; from this start the
-    whole sweep up takes about a hundred. The values only guide the solver; the circuit
-    that is trimmed solves its own points. This runs in a process of its own, so the
-    trimmed circuit is loaded once, with its own draw."""
-    spice = Ngspice(log_path=path + ".log")
-    spice.load(netlist(header, cells))
-    spice.dc_temp(GRID[0], GRID[0], 1.0, vectors=["vout#branch"])
-    out = spice.command("print all")
-    lines = []
-    for line in out:
-        found = _NODE.match(line)
-        if not found:
-            continue
-        name, value = found.groups()
-        if "#" in name or name in ("temp-sweep", "vsrc", "out") or _CODE_NETS.search(name):
-            continue
-        lines.append(f".nodeset v({name})={float(value):.6g}")
-    if not lines:
-        raise SimError("the operating point gave no node voltages for the nodeset")
-    with open(path, "w") as f:
-        f.write("* cold-end operating point as a start, written by lietrim/trimbench.py\n")
-        f.write("\n".join(lines) + "\n")
-    return len(lines)
 
 
 class Bench:
@@ -109,10 +68,14 @@ class Bench:
             self.set_bits(weight_sources(n), weights[n - 1])
 
     def sweep(self) -> tuple[np.ndarray, np.ndarray]:
-        """The output on the grid and at 27 C, both sweeps walking up from the cold end."""
+        """The output on the grid and at 27 C.
+
+        Each sweep's first point is solved from nothing, which takes about a thousand Newton
+        iterations at -40 C and four hundred at 85 C, against a few for each later step. So
+        27 C is reached in eight steps down from 85 C rather than solved on its own."""
         start, stop, step = GRID
         grid = self._dc(start, stop, step)
-        room = self._dc(start, T_ROOM, (T_ROOM - start) / ROOM_STEPS)
+        room = self._dc(stop, T_ROOM, (T_ROOM - stop) / ROOM_STEPS)
         temp = np.append(grid["temp"], room["temp"][-1])
         iout = -np.append(grid["vout#branch"], room["vout#branch"][-1])  # a sink
         order = np.argsort(temp, kind="stable")
@@ -164,14 +127,8 @@ def figures(sweeps: dict[float, tuple[np.ndarray, np.ndarray]]) -> dict[str, flo
 
 
 def run(header: str, cells: str, workdir: str) -> int:
-    nodeset = os.path.join(workdir, "nodeset.inc")
-    warm = subprocess.run([sys.executable, "-m", "lietrim.trimbench", "--nodeset", nodeset],
-                          cwd=ROOT, capture_output=True, text=True)
-    if warm.returncode != 0:
-        raise SimError(f"the cold-end start did not solve: {warm.stderr.strip()[-300:]}")
-
     spice = Ngspice(log_path=os.path.join(workdir, "ngspice.txt"))
-    spice.load(netlist(header, cells, nodeset))
+    spice.load(netlist(header, cells))
     bench = Bench(spice)
 
     curves = bench.curves()
@@ -217,8 +174,7 @@ def run(header: str, cells: str, workdir: str) -> int:
     return 0
 
 
-def main(argv: list[str] | None = None) -> int:
-    args = sys.argv[1:] if argv is None else argv
+def main() -> int:
     try:
         header = os.environ["SIGNOFF_HEADER"]
         cells = os.environ["SIGNOFF_NETLIST"]
@@ -227,12 +183,6 @@ def main(argv: list[str] | None = None) -> int:
         print(f"trimbench: {exc.args[0]} is not set (run it through signoff)", file=sys.stderr)
         return 2
     try:
-        if args[:1] == ["--nodeset"] and len(args) == 2:
-            write_nodeset(header, cells, args[1])
-            return 0
-        if args:
-            print("usage: python3 -m lietrim.trimbench [--nodeset FILE]", file=sys.stderr)
-            return 2
         return run(header, cells, workdir)
     except (SimError, TrimError, CurveError, ValueError) as exc:
         print(f"trimbench failed: {exc}", file=sys.stderr)
