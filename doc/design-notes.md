@@ -1,95 +1,178 @@
 # Lietrim design notes
 
-Each design failure met while building the first cut, with its cause and its fix. Figures
-are schematic (ngspice, sg13g2 kit models) unless a note says otherwise; each names the run
-that made it. Block benches of the first cut were run at tt, 27 C, unless a note says
-otherwise.
+Each design failure met while building Lietrim, with its cause and its fix, and the
+measured findings that were kept rather than fixed. Figures are schematic unless a note
+says extracted (the drawn blocks' netlists from `signoff extract`, capacitance only). Each
+names the run that made it; "sim C" is `signoff sim signoff/lietrim.toml BENCH --corner C`
+from the project's root on 2026-12-25.
+
+## Trim procedure (lietrim/trim.py)
+
+- **Solving outside the range.** The first procedure read its curves from -55 to 125 C.
+  Module 1 is on at 85 C at every corner, so the main code was anchored near 125 C and most
+  of segment 1 lay outside the range, and module 3 was solved at -55 C on most dies. Over
+  20 mismatch samples of the first cut this cost up to 3.53 % (sample 2). Fix: curves and
+  every solve inside -40..85 C with 27 C a simulated point; main code and w1 solved together
+  at 85 C and at module 1's in-range centre; the coldest module on at -40 C chosen by least
+  worst deviation over its own span; a joint polish of the main code and the on modules'
+  weights within 3 codes (Lietrim architecture, "Trim procedure"). On the first cut's own
+  curves this gives 0.32 to 0.85 % predicted over the ten samples rerun
+  (`signoff sim ... trim --corner tt --samples 10` on the first cut).
+- **Step 4 cannot be seen on an exact die.** A die built from known codes is exact at every
+  solve point, so steps 1 to 3 return its codes and the polish has nothing to do. The polish
+  is tested alone on separable dies worked out by hand, and on the first cut's sample 9
+  (tests/cases/first_cut_sample9.csv): steps 1 to 3 give 20/18/8/22/0 with 1.35 % predicted,
+  and the polish 20/17/10/19/0 with 0.85 %. The review's 2.46 % for that sample came from a
+  version that solved the coldest module at its centre; the procedure as built already
+  takes it by least worst deviation.
+- **A module floor taken from the curve.** The hot end of g_1 is not a floor when module 1
+  is on at 85 C. The trim takes the budget's bound instead, 1 % of u, and the row
+  clip_floor holds the drawn module to it (0.76 % at ff_hot and 85 C, 0.85 % at 110 C,
+  extracted).
+- **Refusals on the coldest module.** A weight chosen from 0..31 can hide a reversed slope
+  or a saturated weight. After the polish the trim stops where a code sits at a bound, one
+  code past it would lower the predicted worst by more than 0.1 %, and the worst exceeds
+  1.5 %. On the synthetic die, a coldest module that wants -20 or 50 stops; one that wants
+  -12 or 45 is polished to 1.76 % or 1.87 % by the other codes, and one that wants 40 to
+  1.24 %, so the rule as written lets those pass.
+
+## Main trim (ip/sum_mirror.spice)
+
+- **Main code off centre.** With an 18-unit input diode the trim gave main codes 21 at tt
+  and 8 at ff_hot (sim C, first cut with the revised trim), too near code 0. Fix: a 20-unit
+  input diode, main(c) = (59 + c)/20; step and span relative to code 32 are unchanged.
+  Codes now 30 at tt, 16 at ff_hot and 44 at ss_cold (extracted, sim C).
+
+## Convergence of the whole IP
+
+- **Leakage-only nodes in an off module.** At ss and fs the operating point of the whole IP
+  converged only through ngspice's transient fall-back, and with the weight DAC extracted
+  (every unit a device of its own) it fell back even at tt, in the middle of temperature
+  sweeps: one 26-point sweep took 93 s against 1.5 s on the schematic. Cause: a module that
+  is off (ih below n*u) leaves its g diode (y), its output stack and its weight DAC with
+  leakage alone; with many parallel units on those nodes the solver cannot settle them.
+  Splitting the schematic DAC's m= devices into single units failed the same way, and a
+  5 nA source into each module's y made every case converge, while 5 nA out of the DAC's
+  iin did not. Fix: a keep-alive leg in clip_module (MNK, MPK, MPK2) feeds 2.5 to 9 nA of
+  u into y. With it, 26-point sweeps of the whole IP converge without the fall-back at the
+  five corners and the crossings (extracted DAC, 6 to 9 s each). Its current adds to the
+  module floor (row clip_floor). The schematic DAC (m= devices) still falls back at
+  ss_cold and at ss, 27 C; every signed-off run uses the extracted one.
+- **Start values tried and dropped.** A cold-end operating point as .nodeset made an
+  all-zero sweep ten times faster but any sweep with a code bit on two to six times slower,
+  because the bit's nets held at the all-zero values fight the bit. The bench instead
+  reaches 27 C in eight steps down from 85 C: each sweep's first point costs about a
+  thousand Newton iterations at -40 C and four hundred at 85 C, a later step a few.
 
 ## Low-TC source (ip/ltc_source.spice)
 
 - **Line, uncascoded core.** The first core was the uncascoded beta multiplier that the
-  specification names (K = 8, L = 4..16 um). Its u moved by about 6 % from 1.08 to 1.32 V
-  at tt (block run, the core with its output legs). Cause: sg13_lv_nmos shows an Early
-  voltage of only 3..14 V even at L = 16 um, and the self-biased loop multiplies the
-  lambda of the two devices whose drains move with VDD (design-review.md, R6). Fix: one
-  NMOS cascode on the K device and one PMOS cascode on the mirror device of the other
-  branch; line of the whole IP is now 0.68..0.72 % at tt (`signoff sim signoff/lietrim.toml
-  line --corner tt`). This is a departure from the block the specification names (an
-  uncascoded core); it stays open in signoff/pending (ltc_source_uncascoded).
+  specification names (K = 8, L = 4..16 um). Its u moved by about 6 % from 1.08 to 1.32 V.
+  Cause: sg13_lv_nmos shows an Early voltage of only 3..14 V even at L = 16 um, and the
+  loop multiplies the lambda of the two devices whose drains move with VDD (Design review
+  of the Lietrim plan, R6). Fix: one NMOS cascode on the K device and one PMOS cascode on
+  the mirror device of the other branch. This departs from the named block and stays listed
+  (signoff/pending, ltc_source_uncascoded). Three more uncascoded attempts, as block
+  benches at the five corners and the two res crossings (attempt runs of 2026-12-25,
+  schematic, outside the project):
+  - L1, the R6 recipe: K = 8, NMOS units 20u/16u, PMOS units 8u/16u. Core line 3.25 to
+    4.36 % (budget 0.4 %); TC of u negative somewhere at every corner and +0.083 %/K above
+    60 C at ff with res wcs (limit 0.06). Window and start-up met. Cause: sg13_lv_nmos in
+    weak inversion moves 7.3 % for +0.24 V of drain voltage at 32u/16u and 4.6 % at
+    128u/64u, and the loop divides that only by ln K.
+  - L2, PMOS K device (K = 32, 64 units of 16u/4u, rsil to VDD), NMOS 1:1 mirror 1u/32u.
+    Core line 0.57 to 0.81 %, the legs 1.9 to 2.9 %; TC of u negative at every corner. At
+    K = 64 (65,500 um2 of PMOS) core line 0.47 % at 27 C but 4.28 % at 85 C, and the loop
+    does not start.
+  - L3, NMOS K device with K = 32, units 40u/32u. Core line 1.70 to 2.18 %, TC down to
+    -0.016 %/K, start-up settling up to 37.8 us (limit 20).
+  None meets the line budget; the cascoded core gives 0.21 to 0.33 % core line in the same
+  benches.
 - **Cascode bias broken.** The first bias of the PMOS cascode gate (pc) did not hold the
-  mirror device out of triode. Fix: pc comes from one unit of the diode's current (MN5, an
-  NMOS copy of MN1) through its own cascode (MN5C) into a W/L = 0.1 PMOS diode.
+  mirror device out of triode. Fix: pc comes from one unit of the diode's current (MN5)
+  through its own cascode (MN5C) into a W/L = 0.1 PMOS diode.
+- **The main path's TC (kept).** The main LSB rises 0.11 to 0.15 %/K against 0.03 to
+  0.05 %/K for u at the module inputs, so the untrimmed output rises 16 to 20 % from -40 to
+  85 C (curves of the five-corner extracted trim run). Cause: ilm's copy of MN1 sits at
+  V_DS = nc - V_GS(MNMC), 0.21 V at -40 C and 0.32 V at 85 C, while MN1, a diode, sits at
+  0.28 and 0.21 V; with this kit's low output resistance ilm reads 5.5 % below il1 cold and
+  4.7 % above it hot (ltc_source with the summing mirror, tt; with an ideal 1 uA into
+  sum_mirror its output moves 0.1 % over the range). The modules absorb it (w1 14 to 22 of
+  31), and the trimmed rows hold with margin, so the drawn core was not changed.
 
 ## High-TC source (ip/htc_source.spice)
 
-- **Stacked-diode input branch, three attempts.** The block the specification names is an
-  unbalanced mirror, PMOS ratio 8, with an extra device in the NMOS input branch. Three
-  attempts at that loop, with a stacked diode as the extra device, were run at tt as block
-  benches in the session that built the first cut and did not give an I_HTC that places
-  the segments inside the ratio window (architecture.md, budgets); their figures were not
-  kept, so they are not quoted here. Fix for the first cut: the loop puts Vgs of a
-  weak-inversion NMOS across the same rsil string as the low-TC source (I = Vgs/R), the
-  option that the design review left open to the designers if the window of R2 could not
-  be met. I_HTC is about 2.11 uA per leg at tt, 27 C, with a TC of -0.55..-0.75 %/K (block
-  bench of the first cut). It departs from the named block, so it stays open in
-  signoff/pending (htc_source_structure) with a fourth, recorded attempt still to make.
-- **Start-up stuck.** With the sense device MS2's gate on x (the resistor node) the loop
-  stayed in its zero-current state in the start-up run. Fix: MS2 takes its gate from d,
-  the follower's gate, which rises once the loop carries current.
+- **The named structure.** The block the specification names is an unbalanced mirror,
+  PMOS ratio 8, with an extra device in the NMOS input branch. The first cut's three
+  stacked-diode attempts kept no figures. Six attempts were recorded, each judged on the
+  ratio window at seven corners (the five and both res crossings), line, start-up from a
+  ramp and from zero, and the start-up leg's current at ff, 125 C (attempt runs of
+  2026-12-25, schematic, outside the project). The window needs max r(-40 C) / min r(65 C)
+  over the corners of 5 or less.
+  - H1, NMOS diode stacked, moderate inversion: slope -1.70 %/K; r(65) 0.233 at ff_hot,
+    r(-40) 5.84 at ss_cold (quotient 25); line 6.9 % at tt; two states at tt, 85 C.
+  - H1b, the same in strong inversion, 1u/12u: slope -0.86 %/K, the best; r(65) 0.855 at
+    ff_hot, quotient 5.39; line 8 to 42 %, because at ss_cold the follower's gate sits at
+    1.019 V on a 1.08 V supply; start-up leg 5.4 nA. Rerun at tt: r 3.68/2.32/1.49 at
+    -40/27/65 C, line 22 % at 27 C; at ss_cold r 3.26/2.22/1.76, line 39 %.
+  - H2, PMOS diode as the extra device: quotient 7.0, line 4.4 to 17.4 %.
+  - H3, H2 with a cascoded core: quotient 27, line up to 5.8 %, no start from a ramp at
+    -40 C.
+  - H4a, a triode NMOS below the diode (gate at VDD): no loop operating point, the
+    start-up leg carries the current. H4b, the extra device on the mirror gate: the pair is
+    one longer transistor, the loop has no defined current (two states, quotient 38).
+  Cause: on sg13_lv the loop follows about beta*Vth^2 with Vth near 0.20 V, -1.4 %/K, and
+  moves x1.36 at ss and x0.62 at ff while u moves with the resistor; strong inversion
+  flattens the slope only by running the input branch into the supply. The first cut's
+  Vgs/R loop on the same rsil string as u (I = Vgs/R, -0.55 to -0.75 %/K) stays, and the
+  departure stays listed (signoff/pending, htc_source_structure) with these records.
+- **Start-up stuck.** With the sense device MS2's gate on x the loop stayed in its
+  zero-current state. Fix: MS2 takes its gate from d, which rises once the loop runs.
+- **Start from zero.** The loop starts from the supply ramp's coupling even without its
+  leg, so a ramp cannot show the leg. The benches ltc_zero and htc_zero hold each loop at
+  zero through the operating point and release it; without MS3 the low-TC loop stays
+  below 1 nA at -40 C and 27 C (tests/faults/ltc_start_leg_removed.patch), and the high-TC
+  loop with its kick on the wrong node stays at zero at -40 C.
 
 ## Clipping module (ip/clip_module.spice)
 
-- **Unconnected pin.** A first netlist left the it pin unconnected inside the cell. Fix: the
-  netlist as it stands; the block bench (benches/blocks/clip_dac_tb.sp) sweeps ih across it
-  to show the clip.
-- **Plain long NMOS mirrors.** With single 4u/4u devices the ih copy's current moved about
-  10 % per 0.2 V of V_DS, a 0.2 uA offset on g. Fix: self-cascoded NMOS mirrors (long lower
-  device, wide short upper device, common gate), about 0.3 % per 0.2 V above 0.3 V.
-- **Bench convergence.** The block bench did not converge. Fix in the bench only: itl1 and
-  itl2 raised.
+- **Plain long NMOS mirrors.** With single 4u/4u devices the ih copy moved about 10 % per
+  0.2 V of V_DS, a 0.2 uA offset on g. Fix: self-cascoded mirrors, about 0.3 % per 0.2 V.
+- **Mismatch of g.** In 20 samples at tt the module's output at ih - it = 0.5 uA spreads
+  with a sigma of 35 nA (7 %, extracted), because the ih mirror's error lands in the
+  difference ih - it. The trim reads each die's own curves, so this moves codes, not the
+  trimmed error.
+- **Keep-alive leg.** See convergence above.
 
 ## Weight DAC (ip/weight_dac.spice)
 
-- **Gate current of wide switches.** Pass switches of 1u/0.5u per unit let the gate
-  current from the code pins show in the output at code 31 (block bench). Fix: 0.3u/0.13u
-  switches. Whether the code pins still leak a measurable current into iout at the hot
-  corners has not been simulated; it stays in signoff/pending (code_pin_gate_leakage).
+- **Gate current of wide switches.** 1u/0.5u switches per unit let the code pins' gate
+  current show at code 31. Fix: 0.3u/0.13u switches. With every code bit on, the 26 pins
+  draw 3.6 nA at ff_hot, 85 C and 4.3 nA at 125 C in all (row code_pin_leak, at most 5 nA,
+  0.1 % of the summing node; sim ff_hot).
 
 ## Summing mirror (ip/sum_mirror.spice)
 
-- **NMOS pass switch as cascode.** An NMOS pass switch does not act as the cascode of a
-  main leg. Fix: every PMOS leg has a low-voltage PMOS cascode (gate vcp).
-- **Gate tunnelling of wide switches.** As in the weight DAC; fix: small switches.
-- **Cascode-bias diode.** The first sizing of the diode for vcp was replaced by one
-  0.3u/11u diode.
-- **Output mirror and switches.** Resized in the block bench to W/L 1 at L = 2 um (output
-  mirror) and 2u/0.5u (switches). Compliance of the whole IP is now 0.52..0.58 % at tt
-  (`signoff sim signoff/lietrim.toml compliance --corner tt`).
-- **iw pin ties.** The weight pins join the node through 2u/0.5u always-on NMOS pass
-  devices.
+- **NMOS pass switch as cascode.** It does not act as one. Fix: every PMOS leg has a
+  low-voltage PMOS cascode (gate vcp).
+- **Output mirror and switches.** Resized to W/L 1 at L = 2 um and 2u/0.5u switches.
 
-## Trim bench (lietrim/trimbench.py)
+## Layout (layout/*.py)
 
-- **Singular matrix and 27 C.** The trimmed sweep's lone 27 C point was a separate DC
-  sweep whose operating point is solved from nothing. In one mismatch sample of the tt run
-  (`signoff sim signoff/lietrim.toml trim --corner tt`, sample 6) ngspice's gmin and source
-  stepping and its transient fall-back all failed there. Fix: a failed sweep is solved once
-  more from another start (a grid from its other end, the 27 C point walked up in 1 K steps
-  from the grid's start) and the retry is printed; a second failure stops the bench.
-- **Draw check too tight.** The repeat of the all-zero curve at the end of a run differed
-  by 4e-6 relative (tt) to 1.4e-5 (samples) from the first, and a bar of 1e-8 stopped every
-  run. Cause: the solver's tolerance (reltol 1e-4), not a new draw. Fix: the bar is 0.01 %,
-  between the solver's tolerance and the 1 % that a new mismatch draw moves the output.
-
-## Convergence of the whole IP (open)
-
-- **DC operating point at ss and fs.** The operating point of the whole IP does not
-  converge by gmin or source stepping at ss_cold and fs; ngspice then falls back to its
-  transient operating point, which converges, and every run so far finished that way
-  (trim bench at ss_cold and fs, about 13 CPU-min each). Tried without effect: rshunt,
-  gmin, the KLU solver, itl1, abstol. reltol 1e-3 lets source stepping finish, but it is
-  not the bench's tolerance and was not kept. Run in isolation, each of these converges:
-  ltc_source, htc_source, clip_module with weight_dac into diodes, weight_dac with
-  sum_mirror on ideal inputs. Only htc_source, clip modules, DACs and sum mirror together
-  fail; the node that does not settle is vdd_ip. Cause not found; it stays in
-  signoff/pending (dc_convergence).
+- **Bent resistors.** The kit's rsil PCell draws no bends, so b = 27 and 23 are drawn as 28
+  and 24 straight 100 um segments in series; they read 0.58 % above the schematic's bent
+  resistor at tt in both sources, so r = I_HTC/u is unchanged. ltc's ilm is 0.74 % and
+  htc's ih1 0.72 % below the schematic (extracted against schematic, tt, 27 C).
+- **pSD and EXTBlock spacing.** PMOS placed one by one 0.6 um apart failed pSD.b; one pSD
+  now covers each PMOS row. rsil segments at a 1 um pitch failed EXTB.b; at 0.8 um the
+  blocks merge.
+- **Taps, metal area, one open.** The far end of the 20 um pull-up MS1 was beyond 20 um of
+  an n-well tap (LU.a); taps now run along the VDD bus. Small via pads failed M1.d and
+  M3.d and were enlarged. One MPB unit's drain lay beyond the diode's gate line and was
+  open in LVS. In clip_module a 0.42 um gate pad beside 0.26 um poly left a notch (Gat.b);
+  in weight_dac the iin label sat on a stub 0.48 um off its column.
+- **A silent script failure.** `raise SystemExit` in a `klayout -zz` script returned 0 and
+  wrote no GDS; the scripts raise RuntimeError, which exits 1.
+- **Matching.** The K pair is one row D B B B A B B B B B B B B B B A B B B D (A = MN1, B =
+  MN2); the 1:8 pair D B B B B A B B B B D; the DAC's 63 units a checkerboard diode with each
+  leg point-symmetric about the centre inside a ring of dummies.
