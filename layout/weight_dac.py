@@ -60,6 +60,17 @@ XC = X0 + 10 * PITCH_X + 1.0
 COLUMN_X = {net: XC + 0.45 * i for i, net in enumerate(COLUMNS)}
 reach = {net: [] for net in COLUMNS}
 
+# Side columns of the ring: every dummy gate is a full device in the extracted netlist, so the
+# dummies are drawn merged to keep the simulated netlist small. Each tier of a side column is
+# the unit PCells row by row, joined by active and poly into straight gates: the tier beside
+# the array only across the gate-line gaps, the tier behind it over the full height, through
+# the ntap rows. What lies beside the edge units is as in a unit cell. The top and bottom rows
+# stay one device a poly line, because bent gates on Activ are not allowed (Gat.f).
+LOWER = (0.0, 8.68, 0.34, 8.34)     # active x1, x2 and poly x1, x2 of a tier in the unit
+UPPER = (8.89, 10.57, 9.23, 10.23)
+SIDE = {0: LOWER, 9: UPPER}         # the full-height tier of each side column
+FACING = {0: UPPER, 9: LOWER}
+
 
 def row_origin(r):
     # gate-side edge of the row's actives; odd rows are mirrored (gate side on top)
@@ -67,26 +78,40 @@ def row_origin(r):
 
 
 # one unit: lower 1u/8u and upper 4u/1u, gates joined by a poly bar on the gate side
-def unit(x, r, kind, tracks):
+def unit(x, r, c, kind, tracks):
     y0 = row_origin(r)
     s = -1 if r % 2 else 1
+    side = kind == "." and c in SIDE
+    upper_full = side and SIDE[c] == UPPER
 
     def box(layer, lx1, ly1, lx2, ly2):
         rect(layer, x + lx1, y0 + s * ly1, x + lx2, y0 + s * ly2)
 
     device("pmos", {"w": "1u", "l": "8u", "ng": 1}, x, y0, s < 0)
     device("pmos", {"w": "4u", "l": "1u", "ng": 1}, x + 8.89, y0, s < 0)
-    box("GatPoly", 0.34, -0.51, 10.23, -0.18)
+    if not side or r in (0, 9):
+        box("GatPoly", 0.34, -0.51, 10.23, -0.18)
     box("Metal1", 8.45, 0.2, 9.12, 0.8)
     box("Metal1", 0.07, 0.0, 0.23, 4.9)
     if kind in ".X":
         # dummy: gate, drains and sources all on the ntap (VDD)
-        box("GatPoly", 9.58, 4.0, 9.88, 4.43)
-        box("Cont", 9.65, 4.20, 9.81, 4.36)
-        box("Metal1", 9.60, 4.15, 9.86, 4.41)
-        box("Metal1", 9.65, 4.15, 9.81, 4.9)
+        if not upper_full:
+            box("GatPoly", 9.58, 4.0, 9.88, 4.43)
+            box("Cont", 9.65, 4.20, 9.81, 4.36)
+            box("Metal1", 9.60, 4.15, 9.86, 4.41)
+            box("Metal1", 9.65, 4.15, 9.81, 4.9)
         box("Metal1", 8.96, 4.0, 9.12, 4.9)
         box("Metal1", 10.34, 4.0, 10.50, 4.9)
+        if upper_full and r in (0, 9):
+            # full-height upper tier: its gate is tied on the outer gate bar
+            box("Cont", 9.93, -0.44, 10.09, -0.28)
+            box("Metal1", 9.88, -0.49, 10.50, -0.23)
+            box("Metal1", 10.34, -0.49, 10.50, 0.0)
+        elif upper_full:
+            # lower tier without a gate bar: tied at its far end
+            box("GatPoly", 0.34, 1.0, 0.64, 1.6)
+            box("Cont", 0.41, 1.3, 0.57, 1.46)
+            box("Metal1", 0.07, 1.25, 0.62, 1.51)
         return
     box("Cont", 4.26, -0.44, 4.42, -0.28)
     if kind == "D":
@@ -106,14 +131,33 @@ for r, row in enumerate(GRID):
     legs = sorted({k for k in row if k in "01234"}, reverse=True)
     tracks = ["md"] + [f"{p}{k}" for k in legs for p in ("ma", "d") if p + k != "ma0"]
     for c, kind in enumerate(row):
-        unit(X0 + c * PITCH_X, r, kind, tracks)
+        unit(X0 + c * PITCH_X, r, c, kind, tracks)
 
-# ntap rows (VDD) between row pairs, tied together on the left
+# joined tiers of the side columns
+RIGHT_ARRAY = X0 + 9 * PITCH_X + 10.57
+for c, tier in SIDE.items():
+    x = X0 + c * PITCH_X
+    rect("Activ", x + tier[0], 0.0, x + tier[1], PAIR * 4 + 10.5)
+    rect("GatPoly", x + tier[2], 0.0, x + tier[3], PAIR * 4 + 10.5)
+    left = X0 - 0.35 if c == 0 else x + tier[0] - 0.18
+    right = x + tier[1] + 0.18 if c == 0 else RIGHT_ARRAY + 0.35
+    for j in range(5):
+        rect("pSD", left, PAIR * j + 4.45, right, PAIR * j + 6.05)
+    facing = FACING[c]
+    for j in range(4):
+        rect("Activ", x + facing[0], PAIR * j + 10.5, x + facing[1], PAIR * (j + 1))
+        rect("GatPoly", x + facing[2], PAIR * j + 10.5, x + facing[3], PAIR * (j + 1))
+
+# ntap rows (VDD) between row pairs and between the full-height tiers, tied together on the
+# left; the start keeps the ntap contacts on their 0.34 um grid from X0 - 1.5
+NTAP_LEFT = X0 - 1.5 + 32 * 0.34
+NTAP_RIGHT = NTAP_LEFT + 97.72
 for j in range(5):
-    device("ntap1", {"w": f"{10 * PITCH_X + 2.0}u", "l": "1u"}, X0 - 1.5, PAIR * j + 4.75)
+    device("ntap1", {"w": f"{NTAP_RIGHT - NTAP_LEFT:.2f}u", "l": "1u"}, NTAP_LEFT, PAIR * j + 4.75)
+    rect("Metal1", X0 - 1.3, PAIR * j + 4.9, X0 + 10.6, PAIR * j + 5.6)
+    rect("Metal1", NTAP_RIGHT - 0.4, PAIR * j + 4.9, X0 + 9 * PITCH_X + 10.5, PAIR * j + 5.6)
 rect("Metal1", X0 - 1.3, 4.9, X0 - 0.9, PAIR * 4 + 5.6)
 label("Metal1", X0 - 1.1, 10.0, "VDD")
-RIGHT_ARRAY = X0 + 9 * PITCH_X + 10.57
 rect("NWell", X0 - 1.8, -0.7, RIGHT_ARRAY + 1.2, PAIR * 4 + 11.2)
 rect("pSD", X0 - 0.35, -0.6, RIGHT_ARRAY + 0.35, 4.45)
 for j in range(4):
