@@ -4,7 +4,8 @@
 #   make sim BENCH=line CORNER=ss_cold
 #   make layout                   build/layout/*.gds from layout/*.py (KLayout, the kit's PCells)
 #   make png                      doc/layout_*.png from those GDS files
-#   make crossings                every block's shortest bench and the trim at the crossings (outside CI)
+#   make crossings                every block's shortest bench and the trim at the crossings, and the
+#                                 trim on the schematic at every corner and crossing (outside CI)
 # signoff is the project's sign-off tool (signoff help); only SIGNOFF PASS is signed off.
 
 PYTHON ?= python3
@@ -16,25 +17,29 @@ RUN_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r
 LAYOUTS := ltc_source htc_source clip_module weight_dac
 
-.PHONY: run test pytest signoff sim cases layout png crossings
+.PHONY: setup run test pytest signoff sim cases layout png crossings
 
-run:
+# the Python packages that the benches and tests import (requirements.txt)
+setup:
+	$(PYTHON) -m pip install -q --disable-pip-version-check -r requirements.txt
+
+run: setup layout
 	signoff sim signoff/lietrim.toml trim --corner tt --samples 0 --out build/run
 
-test: pytest signoff
+test: setup pytest signoff
 
-pytest:
+pytest: setup
 	$(PYTHON) -m pytest -q tests
 
 # each configuration whole; the verdict is the last line; FAIL or ERROR stops make
-signoff: layout
+signoff: setup layout
 	@mkdir -p build; for c in $(RUN_CONFIGS); do \
 	  echo "== signoff run $$c"; \
 	  signoff run $$c 2>&1 | tee build/signoff-$$(basename $$c .toml).log; \
 	  tail -n 1 build/signoff-$$(basename $$c .toml).log | grep -Eq 'SIGNOFF (PASS|OPEN)' || exit 1; \
 	done
 
-sim:
+sim: setup layout
 	signoff sim signoff/lietrim.toml $(BENCH) --corner $(CORNER) --samples 0 --out build/sim-$(BENCH)-$(CORNER)
 
 # rewrites tests/cases/*.csv from tests/cases/synthetic.py
@@ -57,3 +62,5 @@ crossings: layout
 	  --corner $(CROSSINGS) --samples 0 --out build/crossings/lietrim
 	signoff sim crossings/clip_module.toml clip_out clip_off --corner $(CROSSINGS) --out build/crossings/clip_module
 	signoff sim crossings/weight_dac.toml dac_half --corner $(CROSSINGS) --out build/crossings/weight_dac
+	signoff sim crossings/lietrim.toml trim --corner tt,ss_cold,ff_hot,sf,fs,$(CROSSINGS) --schematic \
+	  --samples 0 --out build/crossings/schematic
