@@ -17,7 +17,7 @@ RUN_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r
 LAYOUTS := ltc_source htc_source clip_module weight_dac
 
-.PHONY: setup run test pytest signoff sim cases layout png crossings
+.PHONY: setup run test pytest rules signoff sim cases layout png crossings
 
 # the Python packages that the benches and tests import (requirements.txt)
 setup:
@@ -26,10 +26,19 @@ setup:
 run: setup layout
 	signoff sim signoff/lietrim.toml trim --corner tt --samples 0 --out build/run
 
-test: setup pytest signoff
+test: setup pytest rules signoff
 
 pytest: setup
 	$(PYTHON) -m pytest -q tests
+
+# the specification's two kit rules (LU.b, wide-metal space) by the project's own script
+rules: setup layout
+	@for c in $(LAYOUTS); do \
+	  echo "== layout/rules.py build/layout/$$c.gds"; \
+	  $(PYTHON) layout/rules.py build/layout/$$c.gds > build/rules-$$c.txt || exit 1; \
+	  cat build/rules-$$c.txt; \
+	  grep -Eq '^lub_violations = 0$$' build/rules-$$c.txt && grep -Eq '^wide_space_violations = 0$$' build/rules-$$c.txt || exit 1; \
+	done
 
 # each configuration whole; the verdict is the last line; FAIL or ERROR stops make
 signoff: setup layout
