@@ -129,7 +129,7 @@ doc/design-notes.md), and the cases listed at the crossings and in the mismatch 
 ## Commands
 
     make run     # the main job: set-up, layouts, block curves, trim and sweeps at typical
-    make test    # set-up, pytest, then signoff run, whole, on each configuration in signoff/
+    make test    # set-up, pytest, the own rule script, then signoff run, whole, on each configuration in signoff/
 
 `make sim BENCH=line CORNER=ss_cold` runs one bench at one corner, `make crossings` the
 runs outside CI (every block's shortest bench and the trim at the crossings, and the trim
@@ -144,7 +144,9 @@ while items stand in signoff/pending the verdict of signoff/lietrim.toml is SIGN
 
 - ip/: one block a file, hand-written SPICE with the reason for each size beside the
   device; ip/lietrim.spice holds instances only.
-- layout/: one KLayout script a drawn block, placing the kit's PCells; png.py draws doc/'s
+- layout/: one KLayout script a drawn block, placing the kit's PCells (the two sources share
+  their drawing helpers, primitives.py); rules.py measures the specification's two kit
+  rules (LU.b and the wide-metal space) on each GDS for `make test`; png.py draws doc/'s
   pictures. GDS goes to build/layout/ and is never committed.
 - benches/: plain ngspice decks, one a bench; benches/blocks/: block benches used while
   sizing.
