@@ -1,8 +1,4 @@
-"""Two of the kit's rules measured on a drawn block: the substrate-tie reach (LU.b) and the wide-metal space.
-
-python3 layout/rules.py BLOCK.gds prints lub_violations and wide_space_violations as
-'name = number', and exits 1 on a file it cannot read.
-"""
+"""Two of the kit's rules measured on a drawn block: the substrate-tie reach (LU.b) and the wide-metal space."""
 
 from __future__ import annotations
 

@@ -1,26 +1,4 @@
-"""Lietrim's trim procedure: one die's block curves at 1.2 V in, its 26 code bits out.
-
-We work only inside the range that a production tester reaches (-40 to 85 C), where
-27 C is a simulated point of the curves. Steps 1 to 3 follow the specification's
-procedure, hot to cold, and step 4 polishes their codes jointly:
-
-1. Main code and module 1. Module 1 off at 85 C: its turn-on T1 is the highest
-   temperature where g_1 stands 0.05 above its floor, the main code puts the output on
-   target at min(T1 + 5 K, 85 C) with every weight 0, and w1 is set where g_1 = 1/2.
-   Module 1 already on at 85 C: the main code and w1 are solved together at 85 C and
-   where g_1 = (g_1(85 C) + 1)/2, the centre of its gain region inside the range.
-2. Every further module that is on at -40 C, but not the coldest such module, gets the
-   weight that puts the output on target where its g = 1/2, the weights above it held.
-3. The coldest module that is on at -40 C gets the code of least worst deviation over
-   its own span, from its turn-on down to -40 C. Modules off at -40 C keep 0.
-4. The main code and the on modules' weights, each within 3 codes of steps 1 to 3: of
-   the combinations that hold 27 C within 0.8 % of target, the one with the least worst
-   deviation over the range (ties broken as in `polish`).
-
-Codes solved at a point are checked unrounded (a weight below -0.5 LSB is a slope of
-reversed sign), then rounded half up and clamped. After step 4 a code at a bound that
-still costs more than 0.1 % while the worst exceeds 1.5 % stops the trim as well.
-"""
+"""Lietrim's trim procedure: one die's block curves at 1.2 V in, its 26 code bits out."""
 
 from __future__ import annotations
 
@@ -208,7 +186,29 @@ def check_bounds(curves: Curves, result: Polish, modules_on: Sequence[int],
 
 
 def trim(curves: Curves, target: float = TARGET_A) -> TrimResult:
-    """Run the trim procedure on one die's block curves (see the module's docstring)."""
+    """Run the trim procedure on one die's block curves.
+
+    We work only inside the range that a production tester reaches (-40 to 85 C), where
+    27 C is a simulated point of the curves. Steps 1 to 3 follow the specification's
+    procedure, hot to cold, and step 4 polishes their codes jointly:
+
+    1. Main code and module 1. Module 1 off at 85 C: its turn-on T1 is the highest
+       temperature where g_1 stands 0.05 above its floor, the main code puts the output on
+       target at min(T1 + 5 K, 85 C) with every weight 0, and w1 is set where g_1 = 1/2.
+       Module 1 already on at 85 C: the main code and w1 are solved together at 85 C and
+       where g_1 = (g_1(85 C) + 1)/2, the centre of its gain region inside the range.
+    2. Every further module that is on at -40 C, but not the coldest such module, gets the
+       weight that puts the output on target where its g = 1/2, the weights above it held.
+    3. The coldest module that is on at -40 C gets the code of least worst deviation over
+       its own span, from its turn-on down to -40 C. Modules off at -40 C keep 0.
+    4. The main code and the on modules' weights, each within 3 codes of steps 1 to 3: of
+       the combinations that hold 27 C within 0.8 % of target, the one with the least worst
+       deviation over the range (ties broken as in `polish`).
+
+    Codes solved at a point are checked unrounded (a weight below -0.5 LSB is a slope of
+    reversed sign), then rounded half up and clamped. After step 4 a code at a bound that
+    still costs more than 0.1 % while the worst exceeds 1.5 % stops the trim as well.
+    """
     if not isinstance(curves, Curves):
         raise TypeError(f"curves must be a Curves, got {type(curves).__name__}")
     if not (math.isfinite(target) and target > 0):

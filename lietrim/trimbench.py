@@ -1,10 +1,4 @@
-"""The trim bench: block curves, the trim, then the trimmed circuit swept, all in one draw.
-
-signoff runs it once per corner and mismatch sample, with $SIGNOFF_HEADER, $SIGNOFF_NETLIST
-and $SIGNOFF_DIR set. The curves, the trim and the sweeps share one ngspice process, so
-they see one mismatch draw, and the all-zero curve is simulated once more at the end to
-show it (draw_check_pct). Exit status 1 when a simulation, the trim or a check fails.
-"""
+"""The trim bench: block curves, the trim, then the trimmed circuit swept, all in one draw."""
 
 from __future__ import annotations
 
@@ -127,6 +121,9 @@ def figures(sweeps: dict[float, tuple[np.ndarray, np.ndarray]]) -> dict[str, flo
 
 
 def run(header: str, cells: str, workdir: str) -> int:
+    """signoff runs this once per corner and mismatch sample. The curves, the trim and the
+    sweeps share one ngspice process, so they see one mismatch draw, and the all-zero curve
+    is simulated once more at the end to show it (draw_check_pct)."""
     spice = Ngspice(log_path=os.path.join(workdir, "ngspice.txt"))
     spice.load(netlist(header, cells))
     bench = Bench(spice)

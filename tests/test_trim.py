@@ -1,9 +1,4 @@
-"""Tests of the trim procedure (lietrim/trim.py) and the block curves (lietrim/curves.py).
-
-Dies come from tests/cases/synthetic.py, whose designed codes are the exact answers of
-steps 1 to 3 (its docstring gives the construction). Step 4 is tested on its own, on
-separable dies built here whose answers were worked out by hand.
-"""
+"""Tests of the trim procedure and the block curves, on dies of known answer."""
 
 from __future__ import annotations
 

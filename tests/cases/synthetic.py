@@ -1,17 +1,4 @@
-"""Synthetic block curves with known trim codes; `python3 tests/cases/synthetic.py` writes tests/cases/*.csv.
-
-A die here follows the model's equations (Lietrim architecture, "Model"):
-
-    I_out = K*[main(c)*u + sum_n w_n/32*f_n],   main(c) = (59 + c)/D,
-    f_n = u*clip(r - n, 0, 1),   r = r27*exp(-slope*(T - 27)).
-
-We choose u(T) so that the designed codes put the output exactly on 20 uA at every
-temperature, u = target/(K*s(T)) with s = main(c) + sum_n w_n/32*clip(r - n, 0, 1).
-Every point where the trim solves a code then has the designed code as its exact answer,
-and the coldest module's designed code leaves zero deviation over its span. The closed
-forms of r give the temperatures the trim must find: module n's turn-on where
-r = n + 0.06 (a floor of 0.01 and a rise of 0.05) and its centre where r = n + 1/2.
-"""
+"""Synthetic block curves with known trim codes; running this file writes tests/cases/*.csv."""
 
 from __future__ import annotations
 
@@ -52,7 +39,20 @@ def r27_for(r, t, slope=R_SLOPE):
 
 def build(r27=2.0, main=32.0, weights=(14, 12, 8, 0), slope=R_SLOPE, grid=GRID):
     """Curves on which the designed codes give exactly the target everywhere; returns
-    (curves, u). Weights may be negative or past full scale, to build refusals."""
+    (curves, u). Weights may be negative or past full scale, to build refusals.
+
+    A die here follows the model's equations (Lietrim architecture, "Model"):
+
+        I_out = K*[main(c)*u + sum_n w_n/32*f_n],   main(c) = (59 + c)/D,
+        f_n = u*clip(r - n, 0, 1),   r = r27*exp(-slope*(T - 27)).
+
+    We choose u(T) so that the designed codes put the output exactly on 20 uA at every
+    temperature, u = target/(K*s(T)) with s = main(c) + sum_n w_n/32*clip(r - n, 0, 1).
+    Every point where the trim solves a code then has the designed code as its exact answer,
+    and the coldest module's designed code leaves zero deviation over its span. The closed
+    forms of r give the temperatures the trim must find: module n's turn-on where
+    r = n + 0.06 (a floor of 0.01 and a rise of 0.05) and its centre where r = n + 1/2.
+    """
     grid = np.asarray(grid, dtype=float)
     gains = [g_of(n, grid, r27, slope) for n in range(1, 5)]
     s = (MAIN_OFFSET + main) / MAIN_DIVISOR + sum(w / 32.0 * g for w, g in zip(weights, gains))
