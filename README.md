@@ -63,7 +63,8 @@ kit's corner models, from the project's root on 2026-12-25. Runs:
 - **mm20**: `signoff sim signoff/lietrim.toml trim --corner tt --samples 20` (extracted).
 - **plain5**: `signoff sim signoff/lietrim.toml BENCH...` with every plain deck (drawn
   blocks extracted).
-- **cross**: `make crossings` (extracted; schematic where it says so).
+- **cross**: the commands of `make crossings`, run one by one (extracted; schematic where
+  it says so).
 
 Corners: tt; ss_cold (ss, 1.08 V, -40 C, res wcs); ff_hot (ff, 1.32 V, 85 C, res bcs); sf;
 fs. The trim bench sweeps its own temperatures and supplies, so only the process and res
