@@ -313,9 +313,16 @@ def _bench_settle(files: Sequence[str], opts) -> dict[str, float]:
     i = i * _sign(opts)
     if "=" in opts.end_name or not opts.end_name.strip():
         raise ValueError("settle: --end-name must be a plain name")
+    end = float(_array(i, "current")[-1])
+    if not end > 0:
+        # A loop that never started has no settling time: the end current is still
+        # reported (its row fails), and settle_us is left out, so its row has no value.
+        print(f"measure settle: the current ends at {end!r} A, not above zero, so it has no"
+              " settling time", file=sys.stderr)
+        return {opts.end_name: end * 1e6}
     return {
         "settle_us": settle_time(t, i, opts.t_from, opts.tol) * 1e6,
-        opts.end_name: float(_array(i, "current")[-1]) * 1e6,
+        opts.end_name: end * 1e6,
     }
 
 

@@ -489,6 +489,17 @@ def test_cli_settle_and_idd(tmp_path):
     assert figures(proc.stdout) == pytest.approx({"idd_ua": 20.0})
 
 
+@pytest.mark.parametrize("end", [0.0, -3.4e-13])
+def test_cli_settle_of_a_loop_that_never_starts_gives_its_end_only(tmp_path, end):
+    t = np.linspace(0.0, 40e-6, 401)
+    i = np.full(t.shape, 1e-12)
+    i[-1] = end
+    proc = run("settle", "--t-from", 0, dac_file(tmp_path, i, t, "dead.data"))
+    assert proc.returncode == 0, proc.stderr
+    assert figures(proc.stdout) == pytest.approx({"i_end_ua": end * 1e6})
+    assert "no settling time" in proc.stderr
+
+
 def test_cli_unknown_bench_fails(tmp_path):
     proc = run("nobench", write(tmp_path, WRDATA_2))
     assert proc.returncode != 0
