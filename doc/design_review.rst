@@ -96,8 +96,10 @@ README.md, "Results".
    * - V5
      - the main-path mirrors may be too small for mismatch
      - medium
-     - measured, not resized: the 20 re-trimmed samples meet the target (README,
-       "Results")
+     - measured, not resized: 19 of 20 re-trimmed samples lie within 0.83 % and sample 17
+       at 1.70 % (row limit 3 %, design target 1.5 %, listed in signoff/pending); its
+       steps 1 to 3 left w2 at 8 and w3 at its bound, which points to the procedure rather
+       than to the main-path mirrors
      - row mismatch_retrimmed
    * - V6
      - module 4 never turns on

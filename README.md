@@ -60,7 +60,8 @@ kit's corner models, from the project's root on 2026-12-25. Runs:
 - **ext5**: `signoff sim signoff/lietrim.toml trim --corner tt,ss_cold,ff_hot,sf,fs`
   (extracted).
 - **sch5**: `signoff sim crossings/lietrim.toml trim --corner tt,ss_cold,ff_hot,sf,fs,ss_resbcs,ff_reswcs --schematic`.
-- **mm20**: `signoff sim signoff/lietrim.toml trim --corner tt --samples 20` (extracted).
+- **CI**: `bash .ci/run` on a clean clone with an empty HOME (`signoff run` of every
+  configuration; extracted), which also ran the 20 mismatch samples.
 - **plain5**: `signoff sim signoff/lietrim.toml BENCH...` with every plain deck (drawn
   blocks extracted).
 - **cross**: the commands of `make crossings`, run one by one (extracted; schematic where
@@ -79,7 +80,7 @@ Corner figures are least / tt / greatest over the five.
 | tempco_1v08 | 4 % | 0.91 % | 0.52 / 0.91 / 0.91 % | | 0.83 % | 0.61 / 0.83 / 0.83 % | sch5, ext5 |
 | tempco_1v32 | 4 % | 0.68 % | 0.58 / 0.68 / 0.82 % | | 0.56 % | 0.51 / 0.56 / 0.96 % | sch5, ext5 |
 | tempco_stretch (gates nothing) | 1.5 % | 0.54 % | 0.54 % worst | | 0.46 % | 0.62 % worst | sch5, ext5 |
-| mismatch_retrimmed: worst of 20 | 3 % | | | mean 0.60 %, mean + 3 sigma 1.55 %, worst 1.77 % (sample 17) | | | mm20 |
+| mismatch_retrimmed: worst of 20 | 3 % | | | mean 0.62 %, mean + 3 sigma 1.48 %, worst 1.70 % (sample 17) | | | CI |
 | line: 1.08 to 1.32 V | 1 % | | | | 0.72 % | 0.69 / 0.81 % | plain5 |
 | compliance: 0.4 to 0.9 V | 2 % | | | | 0.59 % | 0.56 / 0.68 % | plain5 |
 | supply_current | 120 uA | | | | 46.4 uA | | plain5 |
@@ -103,7 +104,7 @@ Own rows (signoff/lietrim.toml), extracted, plain5:
 Trim codes (main/w1/w2/w3/w4), extracted (ext5): tt 30/18/12/7/0, ss_cold 44/22/17/11/0,
 ff_hot 16/14/8/0/0, sf 30/16/14/8/0, fs 31/17/12/5/0. Module 4 is code 0 everywhere: r stays
 below 3.8 at -40 C, so it is kept as margin. The mismatch samples' main codes run from 25
-to 33 (mm20).
+to 34 (CI).
 
 Each drawn block has its own configuration of kind analog (DRC, LVS, one row on the block
 alone at the five corners, extracted):
