@@ -70,7 +70,7 @@ CROSSINGS := ss_resbcs,ff_reswcs,ss_cold_hiv,ff_hot_lowv
 crossings: layout
 	-signoff sim crossings/lietrim.toml rt ltc_zero htc_zero main_dac line compliance startup leak trim \
 	  --corner $(CROSSINGS) --samples 0 --out build/crossings/lietrim
-	-signoff sim crossings/clip_module.toml clip_out clip_off --corner $(CROSSINGS) --out build/crossings/clip_module
+	-signoff sim crossings/clip_module.toml clip_out --corner $(CROSSINGS) --out build/crossings/clip_module
 	-signoff sim crossings/weight_dac.toml dac_half --corner $(CROSSINGS) --out build/crossings/weight_dac
 	-signoff sim crossings/lietrim.toml trim --corner tt,ss_cold,ff_hot,sf,fs,$(CROSSINGS) --schematic \
 	  --samples 0 --out build/crossings/schematic

@@ -21,6 +21,8 @@ alter Iih dc=1u
 op
 let i_off = i(VOUT)
 set i_off = "$&i_off"
+let floor_pct = i_off/1u*100
+echo "floor_pct = $&floor_pct"
 alter Iih dc=2.5u
 op
 let rise_ua = (i(VOUT) - $i_off)*1e6
