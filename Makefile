@@ -58,11 +58,14 @@ cases:
 # drawn blocks: one KLayout script a block, the kit's PCells placed one at a time
 layout: $(LAYOUTS:%=build/layout/%.gds)
 
+# The kit's PCell library writes each preprocessed PCell module under one fixed name in the
+# temporary folder, so klayout processes that run at once (the planted faults' builds) get a
+# folder each; sharing /tmp, one deleted the file that another was loading.
 build/layout/%.gds: layout/%.py
-	$(KLAYOUT) $<
+	@tmp=$$(mktemp -d) && echo "TMPDIR=$$tmp $(KLAYOUT) $<" && TMPDIR=$$tmp $(KLAYOUT) $<; rc=$$?; rm -rf $$tmp; exit $$rc
 
 png: layout
-	$(KLAYOUT) layout/png.py -rd cells="$(LAYOUTS)"
+	@tmp=$$(mktemp -d) && TMPDIR=$$tmp $(KLAYOUT) layout/png.py -rd cells="$(LAYOUTS)"; rc=$$?; rm -rf $$tmp; exit $$rc
 
 # the crossings that the ranges allow (crossings/corners.toml); results in build/crossings/*/spec/table.md
 CROSSINGS := ss_resbcs,ff_reswcs,ss_cold_hiv,ff_hot_lowv

@@ -176,3 +176,8 @@ from the project's root on 2026-12-25.
 - **Matching.** The K pair is one row D B B B A B B B B B B B B B B A B B B D (A = MN1, B =
   MN2); the 1:8 pair D B B B B A B B B B D; the DAC's 63 units a checkerboard diode with each
   leg point-symmetric about the centre inside a ring of dummies.
+- **Shared temporary file.** A CI run failed the planted fault htc_kick_on_wrong_node
+  because its layout build died: the kit's PCell library writes each preprocessed PCell
+  module to one fixed name in the temporary folder and deletes it after loading, and the
+  two faults' builds ran klayout at the same time. `make layout` now gives each klayout
+  process a temporary folder of its own (TMPDIR).
