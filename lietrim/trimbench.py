@@ -48,6 +48,34 @@ def netlist(header: str, cells: str) -> list[str]:
     ]
 
 
+def temperature_sweep(spice: Ngspice, vectors: list[str]) -> tuple[np.ndarray, dict[str, np.ndarray]]:
+    """The named vectors on the grid and at 27 C, in ascending temperature.
+
+    Each sweep's first point is solved from nothing, which takes about a thousand Newton
+    iterations at -40 C and four hundred at 85 C, against a few for each later step. So
+    27 C is reached in eight steps down from 85 C rather than solved on its own."""
+    start, stop, step = GRID
+    grid = _dc(spice, start, stop, step, vectors)
+    room = _dc(spice, stop, T_ROOM, (T_ROOM - stop) / ROOM_STEPS, vectors)
+    temp = np.append(grid["temp"], room["temp"][-1])
+    order = np.argsort(temp, kind="stable")
+    return temp[order], {v: np.append(grid[v], room[v][-1])[order] for v in vectors}
+
+
+def _dc(spice: Ngspice, start: float, stop: float, step: float,
+        vectors: list[str]) -> dict[str, np.ndarray]:
+    """One temperature sweep; if it does not start, the same points once more from the
+    other end (printed), and a second failure stops the bench."""
+    try:
+        return spice.dc_temp(start, stop, step, vectors=vectors)
+    except SimError as exc:
+        why = str(exc)[:80].replace("=", ":")  # a note must not read as a figure
+        print(f"# sweep {start:g} to {stop:g} C did not start ({why}...); solved again"
+              " from the other end")
+    res = spice.dc_temp(stop, start, -step, vectors=vectors)
+    return {k: v[::-1] for k, v in res.items()}
+
+
 class Bench:
     def __init__(self, spice: Ngspice) -> None:
         self.spice = spice
@@ -62,30 +90,9 @@ class Bench:
             self.set_bits(weight_sources(n), weights[n - 1])
 
     def sweep(self) -> tuple[np.ndarray, np.ndarray]:
-        """The output on the grid and at 27 C.
-
-        Each sweep's first point is solved from nothing, which takes about a thousand Newton
-        iterations at -40 C and four hundred at 85 C, against a few for each later step. So
-        27 C is reached in eight steps down from 85 C rather than solved on its own."""
-        start, stop, step = GRID
-        grid = self._dc(start, stop, step)
-        room = self._dc(stop, T_ROOM, (T_ROOM - stop) / ROOM_STEPS)
-        temp = np.append(grid["temp"], room["temp"][-1])
-        iout = -np.append(grid["vout#branch"], room["vout#branch"][-1])  # a sink
-        order = np.argsort(temp, kind="stable")
-        return temp[order], iout[order]
-
-    def _dc(self, start: float, stop: float, step: float) -> dict[str, np.ndarray]:
-        """One temperature sweep; if it does not start, the same points once more from the
-        other end (printed), and a second failure stops the bench."""
-        try:
-            return self.spice.dc_temp(start, stop, step, vectors=["vout#branch"])
-        except SimError as exc:
-            why = str(exc)[:80].replace("=", ":")  # a note must not read as a figure
-            print(f"# sweep {start:g} to {stop:g} C did not start ({why}...); solved again"
-                  " from the other end")
-        res = self.spice.dc_temp(stop, start, -step, vectors=["vout#branch"])
-        return {k: v[::-1] for k, v in res.items()}
+        """The output on the grid and at 27 C."""
+        temp, vecs = temperature_sweep(self.spice, ["vout#branch"])
+        return temp, -vecs["vout#branch"]  # a sink
 
     def curves(self) -> Curves:
         self.spice.alter_dc("Vsup", 1.2)

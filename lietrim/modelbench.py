@@ -1,0 +1,214 @@
+"""The model bench: block benches, the fitted model, its trim, and the transistors with its codes."""
+
+from __future__ import annotations
+
+import argparse
+import os
+import sys
+
+import numpy as np
+
+from lietrim import model
+from lietrim.curves import CurveError, N_MAIN_BITS, N_MODULES, N_WEIGHT_BITS
+from lietrim.model import I_BENCH, ModelError, Params
+from lietrim.sim import Ngspice, SimError
+from lietrim.trim import TrimError, trim
+from lietrim.trimbench import (Bench, OUT_BIAS, ROOT, TARGET, T_ROOM, netlist,
+                               temperature_sweep)
+
+SWEEP = np.round(np.arange(-0.5, 2.5001, 0.1), 6)  # ih - it in units of I_BENCH
+TOP = 2.5  # the chain's working point for DAC and main steps: every module clipped at il
+
+
+def bench_lines(header: str, cells: str, vdd: float, body: list[str]) -> list[str]:
+    return [f"* lietrim model bench, written by lietrim/modelbench.py for one run",
+            f".include {header}", f".include {cells}", f"Vsup vsrc 0 {vdd:g}"] + body + [
+            ".options method=gear reltol=1e-4"]
+
+
+def sources(spice: Ngspice, header: str, cells: str, vdd: float) -> dict[str, np.ndarray]:
+    """Both sources with their next-stage loads: ilm, il_n, it_n, ih_n over temperature."""
+    spice.load(bench_lines(header, cells, vdd, [
+        "XLTC vsrc 0 ilm il1 il2 il3 il4 it1 it2 it3 it4 ltc_source",
+        "XHTC vsrc 0 ih1 ih2 ih3 ih4 htc_source",
+        f".include {os.path.join(ROOT, 'benches', 'ltc_loads.inc')}",
+        f".include {os.path.join(ROOT, 'benches', 'htc_loads.inc')}"]))
+    probes = {"ilm": "vprm", "il1": "vprl", "ih1": "vprh"}
+    for n in range(2, N_MODULES + 1):
+        probes[f"il{n}"] = f"vprl{n}"
+        probes[f"ih{n}"] = f"vprh{n}"
+    for n in range(1, N_MODULES + 1):
+        probes[f"it{n}"] = f"vprt{n}"
+    temp, vecs = temperature_sweep(spice, [f"{p}#branch" for p in probes.values()])
+    out = {name: vecs[f"{p}#branch"] for name, p in probes.items()}
+    out["temp"] = temp
+    return out
+
+
+class Chain:
+    """Four clip modules into their DACs into the summing mirror (benches/model_chain.inc)."""
+
+    VECTORS = ([f"vf{n}#branch" for n in range(1, 5)] + [f"vit{n}#branch" for n in range(1, 5)]
+               + [f"viw{n}#branch" for n in range(1, 5)] + ["voutc#branch"])
+
+    def __init__(self, spice: Ngspice, header: str, cells: str, vdd: float) -> None:
+        self.spice = spice
+        spice.load(bench_lines(header, cells, vdd, [
+            f".include {os.path.join(ROOT, 'benches', 'model_chain.inc')}"]))
+
+    def sweep(self, x: float) -> tuple[np.ndarray, dict[str, np.ndarray]]:
+        self.spice.alter_dc("VX", x)
+        temp, v = temperature_sweep(self.spice, self.VECTORS)
+        return temp, {
+            "f": np.array([v[f"vf{n}#branch"] for n in range(1, 5)]),
+            "it": np.array([v[f"vit{n}#branch"] for n in range(1, 5)]),
+            "iw": np.array([v[f"viw{n}#branch"] for n in range(1, 5)]),
+            "out": -v["voutc#branch"],  # a sink
+        }
+
+    def with_bit(self, source: str, x: float) -> dict[str, np.ndarray]:
+        self.spice.alter_dc(source, 1)
+        _, v = self.sweep(x)
+        self.spice.alter_dc(source, 0)
+        return v
+
+
+def fit(src: dict[str, np.ndarray], chain: Chain) -> Params:
+    temp = src["temp"]
+    npts = temp.size
+    runs = []
+    for x in SWEEP:
+        t, v = chain.sweep(float(x))
+        if not np.allclose(t, temp):
+            raise ModelError("the chain's temperature grid differs from the sources'")
+        runs.append(v)
+    top = runs[-1]
+    if not np.isclose(SWEEP[-1], TOP):
+        raise ModelError("the module sweep must end at the chain's working point")
+
+    # modules: f against ih - it, it taken where the module conducts (its leg saturated)
+    shape = (N_MODULES, npts)
+    floor, gain, knee, ceiling, width_lo, width_hi = (np.zeros(shape) for _ in range(6))
+    for i in range(N_MODULES):
+        it_sat = top["it"][i]
+        for p in range(npts):
+            ih = (i + 1) * I_BENCH + SWEEP * I_BENCH
+            f = np.array([r["f"][i, p] for r in runs])
+            (floor[i, p], gain[i, p], knee[i, p], ceiling[i, p], width_lo[i, p],
+             width_hi[i, p]) = model.fit_module(ih - it_sat[p], f)
+
+    # weight DACs and the summing mirror, every module clipped
+    dac_step = np.zeros((N_MODULES, N_WEIGHT_BITS, npts))
+    dac_on = [chain.with_bit(f"VCB{j}", TOP) for j in range(N_WEIGHT_BITS)]
+    msb = dac_on[-1]
+    k = (msb["out"] - top["out"]) / (msb["iw"] - top["iw"]).sum(axis=0)
+    for j, v in enumerate(dac_on):
+        dac_step[:, j] = (v["iw"] - top["iw"]) / top["f"]
+    main_on = [chain.with_bit(f"VCBM{b}", TOP) for b in range(N_MAIN_BITS)]
+    main_step = np.array([(v["out"] - top["out"]) / (k * I_BENCH) for v in main_on])
+    main_const = (top["out"] / k - top["iw"].sum(axis=0)) / I_BENCH
+
+    return Params(temp_c=temp, u_main=src["ilm"],
+                  il=np.array([src[f"il{n}"] for n in range(1, 5)]),
+                  it=np.array([src[f"it{n}"] for n in range(1, 5)]),
+                  ih=np.array([src[f"ih{n}"] for n in range(1, 5)]),
+                  floor=floor, gain=gain, knee=knee, ceiling=ceiling, width_lo=width_lo,
+                  width_hi=width_hi, dac_step=dac_step, k=k, main_const=main_const,
+                  main_step=main_step)
+
+
+def block_figures(p: Params) -> dict[str, float]:
+    """Fitted figures at 27 C, and the worst over the grid of the unit ratios."""
+    i27 = int(np.flatnonzero(np.isclose(p.temp_c, T_ROOM))[0])
+    figs = {
+        "u27_ua": p.il[0, i27] * 1e6,
+        "ilm27_ua": p.u_main[i27] * 1e6,
+        "ih27_ua": p.ih[0, i27] * 1e6,
+        "k27": p.k[i27],
+        "main_const27": p.main_const[i27],
+        "main_lsb27": p.main_step[:, i27].sum() / 63,
+        "threshold_err_pct": model.threshold_err_pct(p),
+        "dac_step_err_pct": model.dac_step_err_pct(p),
+    }
+    for n in range(1, N_MODULES + 1):
+        figs[f"knee{n}_na"] = p.knee[n - 1, i27] * 1e9
+        figs[f"gain{n}"] = p.gain[n - 1, i27]
+        figs[f"ceiling{n}"] = p.ceiling[n - 1, i27]
+    return figs
+
+
+def run(header: str, cells: str, workdir: str, supplies: list[float], blocks_only: bool) -> int:
+    spice = Ngspice(log_path=os.path.join(workdir, "ngspice.txt"))
+    params = {}
+    for vdd in supplies:
+        src = sources(spice, header, cells, vdd)
+        params[vdd] = fit(src, Chain(spice, header, cells, vdd))
+        params[vdd].save(os.path.join(workdir, f"params_{vdd:g}.csv"),
+                         f"model parameters at {vdd:g} V, written by lietrim/modelbench.py")
+    nominal = params[1.2]
+    figs = block_figures(nominal)
+
+    result = trim(model.curves(nominal), target=TARGET)
+    codes = list(result.weight_codes)
+    predicted = {vdd: model.output(p, result.main_code, codes) for vdd, p in params.items()}
+    figs["model_worst_pct"] = float(np.max(np.abs(predicted[1.2] / TARGET - 1)) * 100)
+    _, figs["ripple_pct"] = model.continuous_codes(model.curves(nominal), TARGET)
+
+    if not blocks_only:
+        spice.load(netlist(header, cells))
+        ip = Bench(spice)
+        ip.set_codes(result.main_code, codes)
+        rows = []
+        for vdd in supplies:
+            spice.alter_dc("Vsup", vdd)
+            temp, iout = ip.sweep()
+            if not np.allclose(temp, nominal.temp_c):
+                raise ModelError("the transistors' grid differs from the model's")
+            tag = "" if vdd == 1.2 else f"_{vdd:g}".replace(".", "v")
+            figs[f"agree{tag}_pct"] = model.agreement_pct(predicted[vdd], iout, TARGET)
+            if vdd == 1.2:
+                figs["tran_worst_pct"] = float(np.max(np.abs(iout / TARGET - 1)) * 100)
+            rows.append((vdd, temp, predicted[vdd], iout))
+        with open(os.path.join(workdir, "model.csv"), "w") as f:
+            f.write("# trimmed output (A), model and transistors with the model's codes,"
+                    " written by lietrim/modelbench.py\n")
+            f.write("vdd,temp_c,model,transistors\n")
+            for vdd, temp, pred, iout in rows:
+                for t, a, b in zip(temp, pred, iout):
+                    f.write(f"{vdd:g},{t:g},{a:.9e},{b:.9e}\n")
+
+    print(f"main_code = {result.main_code}")
+    for n, code in enumerate(codes, start=1):
+        print(f"w{n}_code = {code}")
+    for name, value in figs.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+def main(argv: list[str] | None = None) -> int:
+    ap = argparse.ArgumentParser(prog="python3 -m lietrim.modelbench")
+    ap.add_argument("--supplies", default="1.2",
+                    help="comma-separated supplies; 1.2 must be among them (the trim's)")
+    ap.add_argument("--blocks-only", action="store_true",
+                    help="fit and trim the model, without the transistors' sweep")
+    args = ap.parse_args(argv)
+    supplies = [float(s) for s in args.supplies.split(",")]
+    if 1.2 not in supplies:
+        print("modelbench: the trim runs at 1.2 V, so --supplies must hold 1.2", file=sys.stderr)
+        return 2
+    try:
+        header = os.environ["SIGNOFF_HEADER"]
+        cells = os.environ["SIGNOFF_NETLIST"]
+        workdir = os.environ["SIGNOFF_DIR"]
+    except KeyError as exc:
+        print(f"modelbench: {exc.args[0]} is not set (run it through signoff)", file=sys.stderr)
+        return 2
+    try:
+        return run(header, cells, workdir, supplies, args.blocks_only)
+    except (SimError, TrimError, CurveError, ModelError, ValueError) as exc:
+        print(f"modelbench failed: {exc}", file=sys.stderr)
+        return 1
+
+
+if __name__ == "__main__":
+    sys.exit(main())
