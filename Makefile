@@ -4,6 +4,8 @@
 #   make sim BENCH=line CORNER=ss_cold
 #   make layout                   build/layout/*.gds from layout/*.py (KLayout, the kit's PCells)
 #   make png                      doc/layout_*.png from those GDS files
+#   make records                  the model's long records: corners, mismatch (1000 dies), linearity,
+#                                 supply, res crossings, into doc/records/ (outside CI)
 #   make crossings                every block's shortest bench and the trim at the crossings, and the
 #                                 trim on the schematic at every corner and crossing (outside CI)
 # signoff is the project's sign-off tool (signoff help); only SIGNOFF PASS is signed off.
@@ -17,7 +19,7 @@ RUN_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r
 LAYOUTS := ltc_source htc_source clip_module weight_dac
 
-.PHONY: setup run test pytest rules signoff sim cases layout png crossings
+.PHONY: setup run test pytest rules signoff sim cases layout png crossings records collect
 
 # the Python packages that the benches and tests import (requirements.txt)
 setup:
@@ -66,6 +68,25 @@ build/layout/%.gds: layout/%.py
 
 png: layout
 	@tmp=$$(mktemp -d) && TMPDIR=$$tmp $(KLAYOUT) layout/png.py -rd cells="$(LAYOUTS)"; rc=$$?; rm -rf $$tmp; exit $$rc
+
+# long records by the model (outside CI), written to doc/records/*.csv by lietrim/records.py;
+# TRANSISTORS is a signoff run folder of signoff/lietrim.toml with the trim's 20 samples
+TRANSISTORS ?= build/signoff/lietrim
+RECORD_LABEL ?= make records of $(shell date +%F)
+records: setup layout
+	signoff sim signoff/lietrim.toml model --corner tt,ss_cold,ff_hot,sf,fs --samples 0 --out build/records/model_corners
+	signoff sim records/model.toml model --corner ss_resbcs,ff_reswcs --samples 0 --out build/records/model_res
+	signoff sim records/model.toml model_blocks --corner tt --samples 20 --out build/records/model_mismatch
+	signoff sim records/model.toml model_supply --corner tt --samples 0 --out build/records/model_supply
+	signoff sim records/model.toml model_linearity --corner tt,ss_cold,ff_hot,sf,fs --samples 0 --out build/records/model_linearity
+	signoff sim signoff/lietrim.toml trim --corner tt,ss_cold,ff_hot,sf,fs --schematic --samples 0 --out build/records/trim_schematic
+	$(PYTHON) -m lietrim.records model build/records --transistors $(TRANSISTORS) --label "$(RECORD_LABEL)"
+	$(PYTHON) -m lietrim.records schematic build/records/trim_schematic --label "$(RECORD_LABEL)"
+
+# the datasheet's inputs from a run of make test (rows, trimmed curves, areas) into doc/records/
+CI_LABEL ?= make test of $(shell date +%F)
+collect:
+	$(PYTHON) -m lietrim.records collect build --label "$(CI_LABEL)"
 
 # the crossings that the ranges allow (crossings/corners.toml); results in build/crossings/*/spec/table.md
 CROSSINGS := ss_resbcs,ff_reswcs,ss_cold_hiv,ff_hot_lowv

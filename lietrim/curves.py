@@ -1,26 +1,4 @@
-"""Block curves of one Lietrim sample (one corner or one mismatch draw), at 1.2 V.
-
-The trim reads the output current with one code bit on at a time and relies on
-superposition (Lietrim architecture, "Trim procedure"):
-
-    I_out(T; c, codes) ~= i0 + sum_k c_k * m_k + sum_{n,j} b_nj * w_n_j
-
-    temp_c     temperature grid in C, strictly ascending
-    i0         output with every code bit 0 (the main legs' constant part only), A
-    m0..m5     output increase with main bit k alone on, A
-    w1_0..w4_4 output increase with bit j of module n's weight alone on, A
-
-In the model's terms, I_out = K*[main(c)*u + sum_n w_n*f_n] with main(c) = (59 + c)/20 and
-w_n = code_n/32, so
-    U(T)   = sum_k m_k / 63   = K*u/20     one main LSB in output units
-    F_n(T) = sum_j w_n_j / 31 = K*f_n/32   one weight LSB of module n
-    g_n(T) = F_n*32 / (U*20)  = f_n/u      module n's output relative to u
-
-CSV form: one header line, exactly the names in COLUMNS, then one row per temperature.
-Lines starting with '#' are comments and blank lines are skipped. When loading, the columns
-may come in any order and columns not named in COLUMNS are ignored (a bench may add u or
-f_n for reading); a duplicated name is an error.
-"""
+"""Block curves of one Lietrim die at 1.2 V: the output with one code bit on at a time."""
 
 from __future__ import annotations
 
@@ -67,6 +45,9 @@ def _weight_column(n: int, j: int) -> str:
     return f"w{n}_{j}"
 
 
+# The trim relies on superposition, I_out(T) = i0 + sum_k c_k*m_k + sum_{n,j} b_nj*w_n_j.
+# In the model's terms (main(c) = (59 + c)/20 of u, w_n = code/32) one main LSB is
+# U = sum_k m_k/63 = K*u/20 and one weight LSB of module n is F_n = sum_j w_n_j/31 = K*f_n/32.
 @dataclasses.dataclass
 class Curves:
     """Block curves on one temperature grid (N points).
@@ -224,7 +205,8 @@ class Curves:
 
     @classmethod
     def load(cls, path: str | os.PathLike) -> "Curves":
-        """Read the CSV form; raises CurveError naming the file, column or line on any fault."""
+        """Read the CSV form; raises CurveError naming the file, column or line on any fault.
+        Columns may come in any order, unknown ones are ignored and a repeated one is an error."""
         try:
             with open(path, encoding="ascii") as fh:
                 lines = fh.read().splitlines()

@@ -117,6 +117,75 @@ def fit(src: dict[str, np.ndarray], chain: Chain) -> Params:
                   main_step=main_step)
 
 
+CHECK_WEIGHTS = (1, 7, 8, 15, 16, 17, 24, 31)
+CHECK_MAIN = (0, 15, 16, 31, 32, 33, 47, 48, 63)
+
+
+def check_codes(chain: Chain, p: Params) -> dict[str, float]:
+    """The chain at 27 C with whole codes set, against the model's bit sum: the worst
+    difference in LSB of each DAC (f/32 for the weights, K*u/20 for the main trim)."""
+    i27 = int(np.flatnonzero(np.isclose(p.temp_c, T_ROOM))[0])
+    chain.spice.alter_dc("VX", TOP)
+
+    def point() -> dict[str, np.ndarray]:
+        res = chain.spice.dc_temp(T_ROOM, T_ROOM, 1, vectors=Chain.VECTORS)
+        return {"f": np.array([res[f"vf{n}#branch"][0] for n in range(1, 5)]),
+                "iw": np.array([res[f"viw{n}#branch"][0] for n in range(1, 5)]),
+                "out": -res["voutc#branch"][0]}
+
+    def set_bits(prefix: str, width: int, code: int) -> None:
+        for j, b in enumerate(model.bits(code, width)):
+            chain.spice.alter_dc(f"{prefix}{j}", b)
+
+    base = point()
+    worst_w = 0.0
+    for code in CHECK_WEIGHTS:
+        set_bits("VCB", N_WEIGHT_BITS, code)
+        v = point()
+        for n in range(1, N_MODULES + 1):
+            want = model.weight(p, n, code)[i27] * v["f"][n - 1]
+            worst_w = max(worst_w, abs(v["iw"][n - 1] - base["iw"][n - 1] - want)
+                          / (v["f"][n - 1] / 32))
+    set_bits("VCB", N_WEIGHT_BITS, 0)
+    worst_m = 0.0
+    for code in CHECK_MAIN:
+        set_bits("VCBM", N_MAIN_BITS, code)
+        v = point()
+        want = p.k[i27] * (model.main_units(p, code)[i27] * I_BENCH + v["iw"].sum())
+        worst_m = max(worst_m, abs(v["out"] - want) / (p.k[i27] * I_BENCH / 20))
+    set_bits("VCBM", N_MAIN_BITS, 0)
+    return {"dac_check_lsb": worst_w, "main_check_lsb": worst_m}
+
+
+def linearity_figures(p: Params, workdir: str) -> dict[str, float]:
+    """INL and DNL of every weight DAC and of the main trim at each grid temperature by the
+    model's bit steps, the worst of each; the 27 C curves go to linearity.csv."""
+    i27 = int(np.flatnonzero(np.isclose(p.temp_c, T_ROOM))[0])
+    figs = {"dac_inl_lsb": 0.0, "dac_dnl_lsb": 0.0, "main_inl_lsb": 0.0, "main_dnl_lsb": 0.0}
+    rows = {}
+    for t in range(p.temp_c.size):
+        for n in range(1, N_MODULES + 1):
+            inl, dnl = model.linearity(p.dac_step[n - 1, :, t])
+            figs["dac_inl_lsb"] = max(figs["dac_inl_lsb"], float(np.max(np.abs(inl))))
+            figs["dac_dnl_lsb"] = max(figs["dac_dnl_lsb"], float(np.max(np.abs(dnl))))
+            if t == i27:
+                rows[f"w{n}"] = (inl, dnl)
+        inl, dnl = model.linearity(p.main_step[:, t])
+        figs["main_inl_lsb"] = max(figs["main_inl_lsb"], float(np.max(np.abs(inl))))
+        figs["main_dnl_lsb"] = max(figs["main_dnl_lsb"], float(np.max(np.abs(dnl))))
+        if t == i27:
+            rows["main"] = (inl, dnl)
+    with open(os.path.join(workdir, "linearity.csv"), "w") as f:
+        f.write("# INL and DNL at 27 C by the model (LSB of the end-point line),"
+                " written by lietrim/modelbench.py\n")
+        f.write("dac,code,inl_lsb,dnl_lsb\n")
+        for name, (inl, dnl) in rows.items():
+            for code, value in enumerate(inl):
+                step = f"{dnl[code - 1]:.6f}" if code > 0 else ""
+                f.write(f"{name},{code},{value:.6f},{step}\n")
+    return figs
+
+
 def block_figures(p: Params) -> dict[str, float]:
     """Fitted figures at 27 C, and the worst over the grid of the unit ratios."""
     i27 = int(np.flatnonzero(np.isclose(p.temp_c, T_ROOM))[0])
@@ -137,16 +206,23 @@ def block_figures(p: Params) -> dict[str, float]:
     return figs
 
 
-def run(header: str, cells: str, workdir: str, supplies: list[float], blocks_only: bool) -> int:
+def run(header: str, cells: str, workdir: str, supplies: list[float], blocks_only: bool,
+        check: bool) -> int:
     spice = Ngspice(log_path=os.path.join(workdir, "ngspice.txt"))
     params = {}
+    checked = {}
     for vdd in supplies:
         src = sources(spice, header, cells, vdd)
-        params[vdd] = fit(src, Chain(spice, header, cells, vdd))
+        chain = Chain(spice, header, cells, vdd)
+        params[vdd] = fit(src, chain)
         params[vdd].save(os.path.join(workdir, f"params_{vdd:g}.csv"),
                          f"model parameters at {vdd:g} V, written by lietrim/modelbench.py")
+        if check and vdd == 1.2:
+            checked = check_codes(chain, params[vdd])
     nominal = params[1.2]
     figs = block_figures(nominal)
+    figs.update(linearity_figures(nominal, workdir))
+    figs.update(checked)
 
     result = trim(model.curves(nominal), target=TARGET)
     codes = list(result.weight_codes)
@@ -191,6 +267,8 @@ def main(argv: list[str] | None = None) -> int:
                     help="comma-separated supplies; 1.2 must be among them (the trim's)")
     ap.add_argument("--blocks-only", action="store_true",
                     help="fit and trim the model, without the transistors' sweep")
+    ap.add_argument("--check-codes", action="store_true",
+                    help="also set whole DAC codes in the chain at 27 C against the model")
     args = ap.parse_args(argv)
     supplies = [float(s) for s in args.supplies.split(",")]
     if 1.2 not in supplies:
@@ -204,7 +282,7 @@ def main(argv: list[str] | None = None) -> int:
         print(f"modelbench: {exc.args[0]} is not set (run it through signoff)", file=sys.stderr)
         return 2
     try:
-        return run(header, cells, workdir, supplies, args.blocks_only)
+        return run(header, cells, workdir, supplies, args.blocks_only, args.check_codes)
     except (SimError, TrimError, CurveError, ModelError, ValueError) as exc:
         print(f"modelbench failed: {exc}", file=sys.stderr)
         return 1

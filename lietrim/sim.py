@@ -1,14 +1,4 @@
-"""One ngspice process, driven from Python through libngspice.
-
-A mismatch sample keeps its draw only inside one ngspice process (the kit draws its
-mismatch when the circuit is parsed). The trim therefore loads the circuit once and then
-only alters source values: code pins, supply, and the temperature of each sweep. Nothing
-is re-parsed between the block curves, the trim and the trimmed sweeps.
-
-Every command's output is scanned: an ngspice error, a failed analysis or a missing
-vector raises SimError, so a bench built on this never reports a figure from a run that
-did not complete.
-"""
+"""One ngspice process driven through libngspice: one circuit, one mismatch draw."""
 
 from __future__ import annotations
 
@@ -73,7 +63,12 @@ def _load_library() -> ctypes.CDLL:
 
 
 class Ngspice:
-    """The shared ngspice library; one circuit per process (one mismatch draw)."""
+    """The shared ngspice library.
+
+    The kit draws its mismatch when a circuit is parsed, so a bench that must see one die
+    loads it once and then only alters sources (codes, supply) and sweeps temperature. Every
+    command's output is scanned, and an error, a failed analysis or a missing vector raises
+    SimError."""
 
     _instance: "Ngspice | None" = None
 
