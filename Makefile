@@ -6,6 +6,7 @@
 #   make png                      doc/layout_*.png from those GDS files
 #   make records                  the model's long records: corners, mismatch (1000 dies), linearity,
 #                                 supply, res crossings, into doc/records/ (outside CI)
+#   make collect, make datasheet  a make test run's rows into doc/records/, then doc/datasheet.md
 #   make crossings                every block's shortest bench and the trim at the crossings, and the
 #                                 trim on the schematic at every corner and crossing (outside CI)
 # signoff is the project's sign-off tool (signoff help); only SIGNOFF PASS is signed off.
@@ -19,7 +20,7 @@ RUN_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r
 LAYOUTS := ltc_source htc_source clip_module weight_dac
 
-.PHONY: setup run test pytest rules signoff sim cases layout png crossings records collect
+.PHONY: setup run test pytest rules signoff sim cases layout png crossings records collect datasheet
 
 # the Python packages that the benches and tests import (requirements.txt)
 setup:
@@ -87,6 +88,11 @@ records: setup layout
 CI_LABEL ?= make test of $(shell date +%F)
 collect:
 	$(PYTHON) -m lietrim.records collect build --label "$(CI_LABEL)"
+
+# doc/datasheet.md and its plots from doc/records/ (matplotlib is needed here only)
+datasheet: setup
+	$(PYTHON) -m pip install -q --disable-pip-version-check -r doc/requirements.txt
+	$(PYTHON) doc/datasheet.py
 
 # the crossings that the ranges allow (crossings/corners.toml); results in build/crossings/*/spec/table.md
 CROSSINGS := ss_resbcs,ff_reswcs,ss_cold_hiv,ff_hot_lowv

@@ -13,7 +13,7 @@ from lietrim.curves import CurveError, N_MAIN_BITS, N_MODULES, N_WEIGHT_BITS
 from lietrim.model import I_BENCH, ModelError, Params
 from lietrim.sim import Ngspice, SimError
 from lietrim.trim import TrimError, trim
-from lietrim.trimbench import (Bench, OUT_BIAS, ROOT, TARGET, T_ROOM, netlist,
+from lietrim.trimbench import (Bench, GRID, ROOT, TARGET, T_ROOM, dc_sweep, netlist,
                                temperature_sweep)
 
 SWEEP = np.round(np.arange(-0.5, 2.5001, 0.1), 6)  # ih - it in units of I_BENCH
@@ -57,8 +57,14 @@ class Chain:
             f".include {os.path.join(ROOT, 'benches', 'model_chain.inc')}"]))
 
     def sweep(self, x: float) -> tuple[np.ndarray, dict[str, np.ndarray]]:
+        """The chain on the grid, with 27 C interpolated between 25 and 30 C: the chain has
+        no loop of its own, its currents move smoothly with temperature, and a second sweep
+        for 27 C would double the bench's time."""
         self.spice.alter_dc("VX", x)
-        temp, v = temperature_sweep(self.spice, self.VECTORS)
+        start, stop, step = GRID
+        grid = dc_sweep(self.spice, start, stop, step, self.VECTORS)
+        temp = np.sort(np.append(grid["temp"], T_ROOM))
+        v = {name: np.interp(temp, grid["temp"], grid[name]) for name in self.VECTORS}
         return temp, {
             "f": np.array([v[f"vf{n}#branch"] for n in range(1, 5)]),
             "it": np.array([v[f"vit{n}#branch"] for n in range(1, 5)]),

@@ -55,14 +55,14 @@ def temperature_sweep(spice: Ngspice, vectors: list[str]) -> tuple[np.ndarray, d
     iterations at -40 C and four hundred at 85 C, against a few for each later step. So
     27 C is reached in eight steps down from 85 C rather than solved on its own."""
     start, stop, step = GRID
-    grid = _dc(spice, start, stop, step, vectors)
-    room = _dc(spice, stop, T_ROOM, (T_ROOM - stop) / ROOM_STEPS, vectors)
+    grid = dc_sweep(spice, start, stop, step, vectors)
+    room = dc_sweep(spice, stop, T_ROOM, (T_ROOM - stop) / ROOM_STEPS, vectors)
     temp = np.append(grid["temp"], room["temp"][-1])
     order = np.argsort(temp, kind="stable")
     return temp[order], {v: np.append(grid[v], room[v][-1])[order] for v in vectors}
 
 
-def _dc(spice: Ngspice, start: float, stop: float, step: float,
+def dc_sweep(spice: Ngspice, start: float, stop: float, step: float,
         vectors: list[str]) -> dict[str, np.ndarray]:
     """One temperature sweep; if it does not start, the same points once more from the
     other end (printed), and a second failure stops the bench."""
