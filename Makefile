@@ -6,6 +6,7 @@
 #   make png                      doc/layout_*.png from those GDS files
 #   make crossings                every block's shortest bench and the trim at the crossings, and the
 #                                 trim on the schematic at every corner and crossing (outside CI)
+#   make noise                    .noise of the trimmed output and the resistor check at tt (outside CI)
 # signoff is the project's sign-off tool (signoff help); only SIGNOFF PASS is signed off.
 
 PYTHON ?= python3
@@ -77,3 +78,17 @@ crossings: layout
 	-signoff sim crossings/weight_dac.toml dac_half --corner $(CROSSINGS) --out build/crossings/weight_dac
 	-signoff sim crossings/lietrim.toml trim --corner tt,ss_cold,ff_hot,sf,fs,$(CROSSINGS) --schematic \
 	  --samples 0 --out build/crossings/schematic
+
+# the trimmed output's noise and the kit's resistor noise at tt (records/noise.toml); the
+# density goes to doc/records/noise_tt.csv with a line naming the run folder; the old run
+# folders go first, so a failed run cannot leave an old density to copy
+NOISE_RUN := build/records/noise
+.PHONY: noise
+noise: layout
+	rm -rf $(NOISE_RUN) build/records/rnoise
+	signoff sim records/noise.toml noise --corner tt --samples 0 --out $(NOISE_RUN)
+	signoff sim records/noise.toml rnoise --corner tt --samples 0 --out build/records/rnoise
+	@src=$(NOISE_RUN)/spec/noise/tt/noise.csv; test -f $$src || { echo "make noise: no $$src"; exit 1; }; \
+	mkdir -p doc/records; \
+	{ head -n 1 $$src; echo "# copied here by make noise from $(NOISE_RUN) on $$(date -u +%F)"; tail -n +2 $$src; } \
+	  > doc/records/noise_tt.csv; echo "doc/records/noise_tt.csv from $$src"

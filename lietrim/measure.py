@@ -168,6 +168,101 @@ def mean_tail(t, y, frac: float) -> float:
     return area / (tt[-1] - t_start)
 
 
+# ---- noise spectra: a density (unit/sqrt(Hz)) on a strictly ascending, positive frequency
+# grid, taken as a straight line in log(f), log(density) between its points
+
+
+def _spectrum(freq, density) -> tuple[np.ndarray, np.ndarray]:
+    f = _array(freq, "freq")
+    d = _array(density, "density")
+    _same_length(f, d, "freq and density")
+    if f.size < 2:
+        raise ValueError("freq: at least two points needed")
+    bad = np.flatnonzero(np.diff(f) <= 0)
+    if bad.size:
+        i = int(bad[0])
+        raise ValueError(f"freq: not strictly ascending at index {i + 1} ({f[i]!r} then {f[i + 1]!r})")
+    if f[0] <= 0:
+        raise ValueError(f"freq: {f[0]!r} Hz is not positive")
+    low = np.flatnonzero(d <= 0)
+    if low.size:
+        raise ValueError(f"density: {d[low[0]]!r} at index {int(low[0])} is not positive")
+    return f, d
+
+
+def _inside(f: np.ndarray, x, name: str) -> float:
+    value = _scalar(x, name)
+    if not f[0] <= value <= f[-1]:
+        raise ValueError(f"{name} = {value!r} Hz lies outside the data ({f[0]!r} to {f[-1]!r} Hz)")
+    return value
+
+
+def density_at(freq, density, f) -> float:
+    """The density at f, interpolated on the log-log grid."""
+    ff, dd = _spectrum(freq, density)
+    x = _inside(ff, f, "f")
+    return float(np.exp(np.interp(np.log(x), np.log(ff), np.log(dd))))
+
+
+def band_rms(freq, density, f_lo, f_hi) -> float:
+    """rms over f_lo..f_hi: the square root of the integral of density**2 df.
+
+    Each interval is integrated as the power law that joins its ends, so white noise and
+    1/f noise come out exact. The band's edges are interpolated the same way."""
+    ff, dd = _spectrum(freq, density)
+    lo = _inside(ff, f_lo, "f_lo")
+    hi = _inside(ff, f_hi, "f_hi")
+    if not lo < hi:
+        raise ValueError(f"band {lo!r} to {hi!r} Hz: f_lo must lie below f_hi")
+    keep = (ff > lo) & (ff < hi)
+    fs = np.concatenate(([lo], ff[keep], [hi]))
+    ps = np.concatenate(([density_at(ff, dd, lo)], dd[keep], [density_at(ff, dd, hi)])) ** 2
+    span = np.log(fs[1:] / fs[:-1])
+    # integral of p_a*(f/f_a)**k from f_a to f_b = p_a*f_a*span*expm1(x)/x, x = (k + 1)*span
+    x = np.log(ps[1:] / ps[:-1]) + span
+    small = np.abs(x) < 1e-9
+    shape = np.where(small, 1.0 + x / 2, np.expm1(x) / np.where(small, 1.0, x))
+    return float(math.sqrt(np.sum(ps[:-1] * fs[:-1] * span * shape)))
+
+
+def white_density(freq, density, f_flicker, f_white) -> float:
+    """The white level sqrt(B) of a spectrum taken as A/f + B (power) through its two points
+    at f_flicker and f_white (f_flicker < f_white)."""
+    ff, dd = _spectrum(freq, density)
+    f1 = _inside(ff, f_flicker, "f_flicker")
+    f2 = _inside(ff, f_white, "f_white")
+    if not f1 < f2:
+        raise ValueError(f"f_flicker = {f1!r} Hz must lie below f_white = {f2!r} Hz")
+    p1 = density_at(ff, dd, f1) ** 2
+    p2 = density_at(ff, dd, f2) ** 2
+    if not p1 > p2:
+        raise ValueError(f"the density does not fall from {f1!r} to {f2!r} Hz: no 1/f part")
+    white = (p2 * f2 - p1 * f1) / (f2 - f1)
+    if not white > 0:
+        raise ValueError(f"the 1/f part read at {f1!r} Hz exceeds the whole density at {f2!r} Hz")
+    return math.sqrt(white)
+
+
+def flicker_corner(freq, density, white) -> float:
+    """The 1/f corner: the lowest frequency at which the density falls to sqrt(2)*white, so
+    the power above the white level equals the white power. A later rise (a peak) is not
+    looked at."""
+    ff, dd = _spectrum(freq, density)
+    w = _reference(white, "white")
+    level = math.log(2.0) + 2.0 * math.log(w)
+    lp = 2.0 * np.log(dd)
+    if lp[0] <= level:
+        raise ValueError(f"the density is within sqrt(2) of the white level already at {ff[0]!r} Hz:"
+                         " the corner lies below the data")
+    below = np.flatnonzero(lp <= level)
+    if below.size == 0:
+        raise ValueError(f"the density stays above sqrt(2) of the white level up to {ff[-1]!r} Hz:"
+                         " the corner lies above the data")
+    i = int(below[0])
+    lf0, lf1 = math.log(ff[i - 1]), math.log(ff[i])
+    return float(math.exp(lf0 + (level - lp[i - 1]) * (lf1 - lf0) / (lp[i] - lp[i - 1])))
+
+
 # ---- ngspice wrdata
 
 

@@ -4,6 +4,7 @@ input, which must fail. Inputs are generated here (tmp_path for files)."""
 
 from __future__ import annotations
 
+import math
 import subprocess
 import sys
 from pathlib import Path
@@ -12,13 +13,17 @@ import numpy as np
 import pytest
 
 from lietrim.measure import (
+    band_rms,
     change_pct,
     dac_figures,
+    density_at,
     err_pct,
+    flicker_corner,
     mean_tail,
     merge_pairs,
     read_wrdata,
     settle_time,
+    white_density,
     worst_dev_pct,
 )
 
@@ -298,6 +303,170 @@ def test_mean_tail_bad_arrays_fail():
     y[-1] = INF
     with pytest.raises(ValueError):
         mean_tail(t, y, 0.5)
+
+
+# ---- noise spectra
+
+
+def log_grid(start=0.1, stop=1e7, per_decade=20):
+    n = int(round(np.log10(stop / start) * per_decade))
+    return start * 10.0 ** (np.arange(n + 1) / per_decade)
+
+
+def flicker_and_white(a, b, f=None):
+    # power A/f + B, returned as a density
+    f = log_grid() if f is None else f
+    return f, np.sqrt(a / f + b)
+
+
+def test_density_at_grid_points_and_between():
+    f, d = flicker_and_white(1e-18, 1e-22)
+    assert density_at(f, d, f[40]) == pytest.approx(d[40], rel=1e-12)
+    # 1/f alone is a straight line on the log-log grid, so between points it is exact too
+    f, d = flicker_and_white(1e-18, 0.0)
+    for x in (0.1, 0.137, 10.0, 3.3e3, 1e7 * 0.9999):
+        assert density_at(f, d, x) == pytest.approx(math.sqrt(1e-18 / x), rel=1e-12)
+
+
+def test_band_rms_of_white_noise():
+    f = log_grid()
+    d = np.full(f.shape, 20e-12)
+    # edges between grid points
+    assert band_rms(f, d, 3.3, 4700.0) == pytest.approx(20e-12 * math.sqrt(4700.0 - 3.3), rel=1e-12)
+    assert band_rms(f, d, 10.0, 1e6) == pytest.approx(20e-12 * math.sqrt(1e6 - 10.0), rel=1e-12)
+
+
+def test_band_rms_of_flicker_noise():
+    f, d = flicker_and_white(4e-18, 0.0)
+    assert band_rms(f, d, 0.1, 10.0) == pytest.approx(math.sqrt(4e-18 * math.log(100.0)), rel=1e-12)
+    assert band_rms(f, d, 0.25, 7.0) == pytest.approx(math.sqrt(4e-18 * math.log(28.0)), rel=1e-12)
+
+
+def test_band_rms_of_flicker_and_white():
+    a, b = 1e-18, 1e-22
+    f, d = flicker_and_white(a, b)
+    for lo, hi in ((0.1, 10.0), (10.0, 1e6)):
+        exact = math.sqrt(a * math.log(hi / lo) + b * (hi - lo))
+        assert band_rms(f, d, lo, hi) == pytest.approx(exact, rel=2e-3)
+
+
+def test_band_rms_adds_up_over_split_bands():
+    f, d = flicker_and_white(1e-18, 1e-22)
+    whole = band_rms(f, d, 1.0, 1e5)
+    parts = math.hypot(band_rms(f, d, 1.0, 777.0), band_rms(f, d, 777.0, 1e5))
+    assert parts == pytest.approx(whole, rel=1e-12)
+
+
+@pytest.mark.parametrize("a, b, corner", [(1e-19, 1e-22, 1e3), (1e-20, 1e-22, 100.0)])
+def test_white_density_and_corner_known_answer(a, b, corner):
+    f, d = flicker_and_white(a, b)
+    white = white_density(f, d, 10.0, 1e5)
+    assert white == pytest.approx(math.sqrt(b), rel=1e-9)
+    assert flicker_corner(f, d, white) == pytest.approx(corner, rel=1e-6)
+
+
+def test_corner_between_grid_points():
+    # A/B = 1.5 kHz lies between grid points; the straight log-log line misses it slightly
+    f, d = flicker_and_white(1.5e-19, 1e-22)
+    assert flicker_corner(f, d, 1e-11) == pytest.approx(1.5e3, rel=2e-3)
+
+
+def test_corner_from_a_white_level_read_off_the_spectrum():
+    # the density itself at 100 kHz still holds A/1e5: A/f + B = 2*(A/1e5 + B) at A/(B + 2A/1e5)
+    a, b = 1e-19, 1e-22
+    f, d = flicker_and_white(a, b)
+    assert flicker_corner(f, d, density_at(f, d, 1e5)) == pytest.approx(a / (b + 2 * a / 1e5), rel=1e-3)
+
+
+@pytest.mark.parametrize("peak_hz", [3e4, 3e6])
+def test_corner_ignores_a_later_peak(peak_hz):
+    a, b = 1e-19, 1e-22
+    f, d = flicker_and_white(a, b)
+    d = d * (1 + 2 * np.exp(-np.log(f / peak_hz) ** 2 * 4))
+    assert flicker_corner(f, d, 1e-11) == pytest.approx(1e3, rel=1e-3)
+
+
+def test_corner_in_the_first_and_the_last_interval():
+    f = np.array([1.0, 10.0, 100.0, 1000.0])
+    # power 8, 1, 1, 1 (white 1): 2 is crossed in the first interval, at 10**(2/3) Hz
+    assert flicker_corner(f, np.sqrt([8.0, 1.0, 1.0, 1.0]), 1.0) == pytest.approx(10 ** (2 / 3))
+    # power 8, 8, 8, 1: crossed in the last interval, at 100 * 10**(2/3) Hz
+    assert flicker_corner(f, np.sqrt([8.0, 8.0, 8.0, 1.0]), 1.0) == pytest.approx(100 * 10 ** (2 / 3))
+
+
+def test_corner_outside_the_data_fails():
+    f, d = flicker_and_white(1e-19, 1e-22)
+    with pytest.raises(ValueError, match="below the data"):
+        flicker_corner(f, d, d[0])
+    with pytest.raises(ValueError, match="above the data"):
+        flicker_corner(f, d, 1e-13)
+
+
+def test_white_density_needs_a_falling_spectrum():
+    f, d = flicker_and_white(1e-19, 1e-22)
+    with pytest.raises(ValueError, match="below"):
+        white_density(f, d, 1e5, 10.0)
+    with pytest.raises(ValueError, match="does not fall"):
+        white_density(f, d[::-1].copy(), 10.0, 1e5)
+    # the 1/f part read at 10 Hz is larger than all of the density at 100 kHz
+    d2 = d.copy()
+    d2[f > 1e4] = 1e-13
+    with pytest.raises(ValueError, match="exceeds"):
+        white_density(f, d2, 10.0, 1e5)
+
+
+@pytest.mark.parametrize("case", ["empty", "nan_freq", "nan_density", "descending", "repeated",
+                                  "zero_density", "negative_freq", "unequal", "one_point"])
+def test_spectrum_garbled_fails(case):
+    f, d = flicker_and_white(1e-19, 1e-22, log_grid(1.0, 1e6))
+    if case == "empty":
+        f, d = [], []
+    elif case == "nan_freq":
+        f[3] = NAN
+    elif case == "nan_density":
+        d[3] = NAN
+    elif case == "descending":
+        f, d = f[::-1], d[::-1]
+    elif case == "repeated":
+        f[4] = f[3]
+    elif case == "zero_density":
+        d[5] = 0.0
+    elif case == "negative_freq":
+        f = np.concatenate(([-1.0], f[1:]))
+    elif case == "unequal":
+        d = d[:-1]
+    else:
+        f, d = f[:1], d[:1]
+    with pytest.raises(ValueError):
+        density_at(f, d, 10.0)
+    with pytest.raises(ValueError):
+        band_rms(f, d, 10.0, 100.0)
+    with pytest.raises(ValueError):
+        white_density(f, d, 10.0, 1e5)
+    with pytest.raises(ValueError):
+        flicker_corner(f, d, 1e-11)
+
+
+@pytest.mark.parametrize("lo, hi", [(0.5, 100.0), (10.0, 2e6), (0.1, 2e6), (100.0, 10.0),
+                                    (10.0, 10.0), (NAN, 100.0)])
+def test_band_outside_or_reversed_fails(lo, hi):
+    f, d = flicker_and_white(1e-19, 1e-22, log_grid(1.0, 1e6))
+    with pytest.raises(ValueError):
+        band_rms(f, d, lo, hi)
+
+
+@pytest.mark.parametrize("x", [0.5, 2e6, NAN])
+def test_density_outside_fails(x):
+    f, d = flicker_and_white(1e-19, 1e-22, log_grid(1.0, 1e6))
+    with pytest.raises(ValueError, match="outside|non-finite"):
+        density_at(f, d, x)
+
+
+@pytest.mark.parametrize("white", [0.0, -1e-11, NAN])
+def test_corner_bad_white_fails(white):
+    f, d = flicker_and_white(1e-19, 1e-22)
+    with pytest.raises(ValueError):
+        flicker_corner(f, d, white)
 
 
 # ---- read_wrdata, merge_pairs

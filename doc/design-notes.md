@@ -181,3 +181,71 @@ from the project's root on 2026-12-25.
   module to one fixed name in the temporary folder and deletes it after loading, and the
   two faults' builds ran klayout at the same time. `make layout` now gives each klayout
   process a temporary folder of its own (TMPDIR).
+
+## Output noise
+
+The output noise is simulated by lietrim/noisebench.py, run by `make noise` from
+records/noise.toml outside CI. The bench trims the circuit on its own curves as the trim
+bench does, sets the trimmed codes and runs ngspice's .noise on the current into OUT at
+27 C and 1.2 V, with OUT held at 0.6 V, all in one ngspice process. A 1 ohm CCVS on the
+output source's current gives the analysis its output voltage, so the output density reads
+directly in A/sqrt(Hz). The sweep runs from 0.1 Hz to 10 MHz at 20 points a decade. Before
+the analysis the bench solves the operating point on its own and requires the trimmed
+sweep's 27 C current from it, and it requires ngspice to report the analysis at 27 C, so a
+temperature left over from the trim's sweeps would stop the run.
+
+The figures below are from `make noise` of 2026-12-25 (run folder build/records/noise),
+extracted (the four drawn blocks from their layouts with capacitance, sum_mirror
+schematic), tt. The trim gave 30/18/12/7/0, the codes of ext5, and the operating point
+gave 20.0414 uA, equal to the sweep's 27 C point within 7e-6 %. The density itself is in
+doc/records/noise_tt.csv.
+
+| Figure | tt, extracted |
+|---|---|
+| Density at 10 Hz | 926 pA/sqrt(Hz) |
+| Density at 1 kHz | 95.7 pA/sqrt(Hz) |
+| Density at 100 kHz | 24.4 pA/sqrt(Hz) |
+| White level | 22.6 pA/sqrt(Hz) |
+| 1/f corner | 19.9 kHz |
+| rms noise, 0.1 to 10 Hz | 6.28 nA |
+| rms noise, 10 Hz to 1 MHz | 17.5 nA |
+
+From 0.1 Hz to about 1 kHz the density falls by sqrt(10) a decade, so the flicker noise is
+plain 1/f there. It flattens between 30 and 100 kHz, and above 100 kHz the loops'
+capacitance rolls it off (8.4 pA/sqrt(Hz) at 1 MHz). Because no band is flat, we take the
+white level as B of A/f + B through the densities at 10 Hz and 100 kHz, and the corner as
+the frequency where the density falls to sqrt(2) times that level (lietrim/measure.py).
+For scale, the 6.28 nA from 0.1 to 10 Hz is 0.031 % of 20 uA.
+
+The bench prints each instance's share of the output power at 10 Hz and 100 kHz. The
+extracted ltc_source names its devices by number, and their nets identify them: x24 is
+XMNM (the one-unit copy of MN1 that sinks ilm), x47 and x75 are the two units of XMN1,
+x60 and x94 those of XMP2, and x17 and x39 those of XMP1.
+
+| Device | Block | 10 Hz | 100 kHz |
+|---|---|---|---|
+| XMN1, 2u/2u, input of the 1:4 output mirror | sum_mirror | 29.4 % | below the top six |
+| XMNM, ilm's copy of MN1 | ltc_source | 15.0 % | 12.6 % |
+| XMN1, diode, each of 2 units | ltc_source | 11.1 % | 8.5 % |
+| XMN2, the mirror's 4 output units | sum_mirror | 7.4 % | below the top six |
+| XMP2, diode, each of 2 units | ltc_source | 4.8 % | 7.3 % |
+| XMPD, the 20-unit input diode | sum_mirror | below the top six | 18.4 % |
+| All of ltc_source / sum_mirror | | 56.4 / 41.4 % | 67.6 / 30.3 % |
+
+At 10 Hz every listed device's noise is its flicker noise. The output mirror's own input
+device gives the largest share, because its gate area is small (4 um2) and the mirror
+passes its noise current to OUT multiplied by four. Most of the rest comes from the low-TC
+core, whose u sets the output.
+The clipping modules, the weight DACs and the high-TC source give under 3 % together, and
+the rsil strings under 0.1 %. At 100 kHz the channel thermal noise (PSP's idid generator)
+is 62 to 75 % of each listed device's power, and the rsil strings give 7.3 %.
+signoff/lietrim.limits.toml holds no noise limit, so nothing was changed. A larger output
+mirror would remove up to 37 % of the 10 Hz power, and the low-TC core sets most of the rest.
+
+The kit's poly resistors were checked on their own in benches/rnoise.sp (`make noise` of
+2026-12-25, build/records/rnoise, the kit's models, tt, 27 C). One rsil (0.5u/100u,
+b = 27, the sources' string, 37.98 kOhm) and one rppd (0.5u/20u, 10.30 kOhm) each hang
+from a current source with no DC current and are read at 1 kHz. R is the analysis's own
+gain, so their end resistances count. The squared density over 4kT/R is 1.000001 for both
+(ratio_rsil, ratio_rppd), so the r3_cmc model makes thermal noise in ngspice. The deck
+does not check the resistors' 1/f noise, which needs a DC current.
