@@ -1,7 +1,7 @@
-Lietrim clip module alone: the rise of f = min(max(ih - it, 0), il) from ih = 1 uA (off) to 2.5 uA, it = 2 uA, il = 1 uA
+Lietrim clip module alone, floor and rise of f
 Vsup vdd 0 {vdd}
 
-* inputs from VDD, each with a 1 GOhm source impedance
+* inputs from VDD, 1 GOhm each
 Iih vdd ih 2.5u
 Rih vdd ih 1G
 Iit vdd it 2u
@@ -11,12 +11,12 @@ Ril vdd il 1G
 
 XDUT vdd 0 ih it il iout clip_module
 
-* next stage: the weight DAC's PMOS diode (32 units of 1u/8u, as one device)
+* load, the DAC diode as one 32u/8u device
 VOUT diode iout 0
 XLOAD diode diode vdd vdd sg13_lv_pmos w=32u l=8u ng=1 m=1 as=10.9p ad=10.9p ps=64.7u pd=64.7u
 
 .control
-* off first (the floor: leakage and the keep-alive leg), then half on
+* floor first, then half on
 alter Iih dc=1u
 op
 let i_off = i(VOUT)

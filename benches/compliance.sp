@@ -1,4 +1,4 @@
-Lietrim compliance: output current with the output pin from 0.4 to 0.9 V, codes main 32, weights 8
+Lietrim compliance, output pin from 0.4 to 0.9 V
 .include ip/lietrim.spice
 .include benches/fixture.inc
 .param mcode=32 w1code=8 w2code=8 w3code=8 w4code=8

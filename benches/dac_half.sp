@@ -1,12 +1,12 @@
-Lietrim weight DAC alone: output at code 16 against the input current
+Lietrim weight DAC alone at code 16
 Vsup vdd 0 {vdd}
 
-* input: 1 uA pulled from iin by a bench sink with 1 GOhm source impedance
+* input, 1 uA sink with 1 GOhm
 VIN iin sink 0
 Iin sink 0 1u
 Rin sink 0 1G
 
-* code 16: b4 at VDD, the others at 0, each through 1 kOhm
+* code 16 through 1 kOhm
 Rb0 b0 0 1k
 Rb1 b1 0 1k
 Rb2 b2 0 1k
@@ -15,8 +15,7 @@ Rb4 vdd b4 1k
 
 XDUT vdd 0 iin b0 b1 b2 b3 b4 iout weight_dac
 
-* next stage: the summing node's 2u/2u NMOS diode, held near its working point by 4.5 uA
-* that stand for the main current
+* summing-node diode, 4.5 uA for the main current
 VOUT iout node 0
 Imain vdd node 4.5u
 Rmain vdd node 1G

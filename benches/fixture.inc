@@ -1,13 +1,11 @@
-* Lietrim bench fixture, included by the plain decks and by the trim: the IP, its supply
-* line and its code-pin drivers. The including deck defines the bench supply Vsup (node
-* vsrc), the load on node out, and the codes: .param mcode (main, 0..63) and w1code..w4code
-* (0..31). Each code pin is driven like a static CMOS output, a level of v(vsrc) or 0
-* through 1 kOhm, so the pins ramp with the supply in a start-up run. The level of each bit
-* is the source VC<pin> (0 or 1), which the trim alters without re-parsing the circuit.
+* bench fixture, the IP with its supply line and code drivers
 RSUP vsrc vdd_ip 10
 XDUT vdd_ip 0 out m0 m1 m2 m3 m4 m5
 + w1_0 w1_1 w1_2 w1_3 w1_4 w2_0 w2_1 w2_2 w2_3 w2_4
 + w3_0 w3_1 w3_2 w3_3 w3_4 w4_0 w4_1 w4_2 w4_3 w4_4 lietrim
+* code pins, v(vsrc) or 0 through 1 kOhm, so they ramp with the supply
+* Keep the VC<pin> source names, because the trim alters them to set each bit without
+* parsing the circuit again.
 VCM0 cm0 0 {floor(mcode/1)-2*floor(mcode/2)}
 BM0 dm0 0 V=v(cm0)*v(vsrc)
 RM0 dm0 m0 1k

@@ -1,5 +1,4 @@
-* htc_source next-stage loads: each ih into an NMOS diode, as at a clip module's input
-* Probes: VPRH (VPRH2..4) on ih1..ih4.
+* htc_source loads, NMOS diodes as at a clip module
 VPRH ih1 h1 0
 XLH1 h1 h1 0 0 sg13_lv_nmos w=2u l=4u as=0.6p ad=0.6p ps=4.6u pd=4.6u
 VPRH2 ih2 h2 0

@@ -1,4 +1,4 @@
-Lietrim high-TC loop start-up: htc_source alone, 10 us supply ramp, next-stage loads
+Lietrim high-TC loop start-up from a supply ramp
 Vsup vsrc 0 PWL(0 0 10u {vdd})
 XHTC vsrc 0 ih1 ih2 ih3 ih4 htc_source
 .include benches/htc_loads.inc

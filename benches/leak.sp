@@ -1,11 +1,11 @@
-Lietrim leakage into the loops and the summing node: every code bit on, start-up kick devices copied
+Lietrim leakage into the loops and the summing node, every bit on
 .include ip/lietrim.spice
 .include benches/fixture.inc
 .param mcode=63 w1code=31 w2code=31 w3code=31 w4code=31
 Vsup vsrc 0 {vdd}
 VOUT out 0 0.6
 
-* copies of the two kick devices at their terminals' voltages (MS3 of each loop)
+* MS3 copies at the loops' voltages
 ELD ld 0 xdut.xltc.pg 0 1
 ELG lg 0 xdut.xltc.st 0 1
 ELS ls 0 xdut.xltc.g 0 1

@@ -1,5 +1,4 @@
-* ltc_source next-stage loads: NMOS diodes for the clip inputs, a PMOS diode for the summing mirror
-* Probes: VPRM on ilm, VPRL (VPRL2..4) on il1..il4, VPRT1..4 on it1..it4; supply node vsrc.
+* ltc_source loads, the next stages' diodes
 VPRL il1 l1 0
 XLD1 l1 l1 0 0 sg13_lv_nmos w=1u l=4u as=0.3p ad=0.3p ps=2.6u pd=2.6u
 VPRL2 il2 l2 0

@@ -1,4 +1,4 @@
-Lietrim main trim: the 64 main codes at the corner, weights 0
+Lietrim main trim, 64 codes, weights 0
 .include ip/lietrim.spice
 .include benches/fixture.inc
 .param mcode=0 w1code=0 w2code=0 w3code=0 w4code=0

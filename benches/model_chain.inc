@@ -1,10 +1,8 @@
-* Model bench chain: four clip modules, each into its weight DAC, into one summing mirror
-* The including deck defines Vsup (node vsrc). VX sets ih_n - it_n in units of I0 = 1 uA.
-* VCB0..4 set DAC bit j of every module, VCBM0..5 the main bits (0 or 1).
-* Probes: VF1..4 (f_n), VIT1..4 (it_n), VIW1..4 (iw_n), VOUTC (output sink).
+* model bench chain, four modules into one summing mirror
+* ih_n - it_n in uA
 VX cx 0 0
 
-* ---- module inputs: ih and il ideal into their NMOS diodes, it from a PMOS leg like the source's
+* ---- module inputs, it from PMOS legs
 BIH1 vsrc ih1c I = 1e-6 + v(cx)*1e-6
 BIH2 vsrc ih2c I = 2e-6 + v(cx)*1e-6
 BIH3 vsrc ih3c I = 3e-6 + v(cx)*1e-6
@@ -48,12 +46,13 @@ VIW2 iw2c iws2 0
 VIW3 iw3c iws3 0
 VIW4 iw4c iws4 0
 
-* ---- summing mirror: u from an ideal 1 uA sink, output held at mid-compliance
+* ---- summing mirror, ideal 1 uA for u
 IREFC irefc 0 1u
 XSM vsrc 0 irefc iws1 iws2 iws3 iws4 bm0 bm1 bm2 bm3 bm4 bm5 outc sum_mirror
 VOUTC outc 0 0.6
 
-* ---- bit drivers: a level of v(vsrc) or 0 through 1 kOhm, as in the fixture
+* ---- bit drivers, as in the fixture
+* DAC bit j of every module
 VCB0 cb0 0 0
 VCB1 cb1 0 0
 VCB2 cb2 0 0
@@ -84,6 +83,7 @@ RB41 db1 b4_1 1k
 RB42 db2 b4_2 1k
 RB43 db3 b4_3 1k
 RB44 db4 b4_4 1k
+* main bits
 VCBM0 cm0 0 0
 VCBM1 cm1 0 0
 VCBM2 cm2 0 0

@@ -1,21 +1,16 @@
-* htc_source: the high-TC current I_HTC, a self-biased loop with a PMOS mirror ratio of 8.
-* Branch A (1 unit) feeds MN1, whose Vgs appears across the kit resistor R in branch B
-* (8 units) through the follower MN2: I_B = Vgs1(I_B/8)/R. MN1 sits in weak inversion,
-* where Vgs falls about 1 mV/K: I_HTC's TC is about -0.6 %/K at tt (TC(Vgs) minus TC_R).
-* R is the same rsil string as the low-TC source's, so R cancels in r = I_HTC/u
-* (doc/design-notes.md, high-TC source: why a resistor; Design review of the Lietrim plan, last paragraph of its first part).
-* Output legs: 2 units each (I_HTC = 2u at tt, 27 C), each with a low-voltage PMOS cascode.
+* htc_source, I_HTC = Vgs1/R with a PMOS ratio of 8
 .subckt htc_source VDD VSS ih1 ih2 ih3 ih4
 * ---- core
 XMPA  d   pb  VDD VDD sg13_lv_pmos w=8u l=8u m=1 as=2.4p ad=2.4p ps=16.6u pd=16.6u   ; branch A, 1 unit (about 1 uA)
 XMN1  d   x   VSS VSS sg13_lv_nmos w=3u l=4u m=1 as=0.9p ad=0.9p ps=6.6u pd=6.6u     ; Vgs1 about 0.28 V at 1 uA: weak inversion, TC about -1 mV/K
 XMPB  pb  pb  VDD VDD sg13_lv_pmos w=8u l=8u m=8 as=2.4p ad=2.4p ps=16.6u pd=16.6u   ; diode, 8 units: the PMOS ratio of 8; W = 8u keeps Vsg low at 1.08 V
 XMN2  pb  d   x   VSS sg13_lv_nmos w=20u l=1u m=1 as=6p ad=6p ps=40.6u pd=40.6u      ; follower: puts Vgs1 across R; wide for headroom at ss, 1.08 V
+* R uses the same rsil unit string as ltc_source, so that R cancels in r = I_HTC/u.
 XR1   x   VSS VSS rsil w=0.5u l=100u b=23                                             ; R about 32 kOhm: I_B about 8 uA at tt, 27 C
-* ---- PMOS cascode bias for the output legs
+* ---- output cascode bias
 XMN5  pch x   VSS VSS sg13_lv_nmos w=3u l=4u m=1 as=0.9p ad=0.9p ps=6.6u pd=6.6u     ; copy of MN1 (1 unit) into the bias diode
 XMPCH pch pch VDD VDD sg13_lv_pmos w=1u l=10u m=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u    ; W/L = 0.1: pch about VDD - 0.8 V
-* ---- start-up: st is high only while d is low (loop off)
+* ---- start-up, st high while d is low
 XMS1  st  VSS VDD VDD sg13_lv_pmos w=0.15u l=20u m=1 as=0.05p ad=0.05p ps=0.9u pd=0.9u ; weak pull-up, tens of nA
 XMS2  st  d   VSS VSS sg13_lv_nmos w=2u l=0.5u m=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u     ; d up: pulls st to VSS
 XMS3  pb  st  x   VSS sg13_lv_nmos w=0.3u l=2u m=1 as=0.1p ad=0.1p ps=1.2u pd=1.2u     ; kick: pb down; Vgs = -x once running

@@ -1,29 +1,25 @@
-* ltc_source: the low-TC unit current u, a self-biased beta multiplier in weak inversion.
-* u = U_T*ln(K)/R (K = 8). R is one rsil string (TC_R +0.31 %/K against 1/T = +0.33 %/K at
-* 300 K), so TC(u) stays small and positive; the same rsil unit string sets the high-TC
-* source, so R cancels in r = I_HTC/u (Lietrim architecture, "Budgets": the ratio window).
-* One NMOS cascode on the K device and one PMOS cascode on the mirror device: the two core
-* drains that move with VDD; sg13_lv_nmos shows V_A of 3-14 V even at L = 16 um, and the
-* uncascoded core moved u by 6 % over 1.08-1.32 V (doc/design-notes.md, line).
-* Core branches carry 2 units (2u); every output leg is 1 unit of the same PMOS (u).
-* Ports: ilm sinks u (NMOS, cascoded); il1..il4 source u; it_n sources n*u (PMOS).
+* ltc_source, beta multiplier in weak inversion
 .subckt ltc_source VDD VSS ilm il1 il2 il3 il4 it1 it2 it3 it4
-* ---- core, branch A: PMOS mirror + cascode into the NMOS diode
+* The two core drains that move with VDD are cascoded (MP1C, MN2C), because the uncascoded
+* core moved u by 6 % from 1.08 to 1.32 V.
+* ---- core branch A, 2 units
 XMP1  a   pg  VDD VDD sg13_lv_pmos w=4u l=8u m=2 as=1.2p ad=1.2p ps=8.6u pd=8.6u    ; 2 units; L = 8u for matching and output resistance
 XMP1C g   pc  a   VDD sg13_lv_pmos w=4u l=2u m=2 as=1.2p ad=1.2p ps=8.6u pd=8.6u    ; cascode: holds MP1's drain while VDD moves
 XMN1  g   g   VSS VSS sg13_lv_nmos w=5u l=4u m=2 as=1.5p ad=1.5p ps=10.6u pd=10.6u  ; diode, 2 units, weak inversion (W/L = 1.25 at 1 uA)
-* ---- core, branch B: PMOS diode, NMOS cascode, K device, R
+* ---- core branch B, u = U_T*ln(8)/R
 XMP2  pg  pg  VDD VDD sg13_lv_pmos w=4u l=8u m=2 as=1.2p ad=1.2p ps=8.6u pd=8.6u    ; diode, 2 units, sets pg for every PMOS leg
 XMN2C pg  nc  x   VSS sg13_lv_nmos w=5u l=4u m=16 as=1.5p ad=1.5p ps=10.6u pd=10.6u ; cascode: the K device's drain would follow VDD; L = 4u for its own DIBL
 XMN2  x   g   s   VSS sg13_lv_nmos w=5u l=4u m=16 as=1.5p ad=1.5p ps=10.6u pd=10.6u ; K = 8: 16 units against MN1's 2
+* R is rsil, whose TC of +0.31 %/K nearly cancels that of U_T (+0.33 %/K at 300 K) and
+* leaves TC(u) small and positive.
 XR1   s   VSS VSS rsil w=0.5u l=100u b=27                                            ; R about 38 kOhm: u about 1 uA at tt, 27 C
-* ---- cascode biases, each from one unit leg of the core
+* ---- cascode biases, one unit each
 XMP4  nc  pg  VDD VDD sg13_lv_pmos w=4u l=8u m=1 as=1.2p ad=1.2p ps=8.6u pd=8.6u    ; 1 unit into the NMOS cascode diode
 XMNC  nc  nc  VSS VSS sg13_lv_nmos w=0.6u l=10u m=1 as=0.2p ad=0.2p ps=1.8u pd=1.8u ; W/L = 0.06: nc about 0.53 V, MN2 keeps Vds near 0.3 V
 XMN5  pcx g   VSS VSS sg13_lv_nmos w=5u l=4u m=1 as=1.5p ad=1.5p ps=10.6u pd=10.6u  ; 1 unit of MN1 into the PMOS cascode diode
 XMPC  pc  pc  VDD VDD sg13_lv_pmos w=1u l=10u m=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u   ; W/L = 0.1: pc about VDD - 0.79 V, MP1 keeps Vsd near 0.3 V
 XMN5C pc  nc  pcx VSS sg13_lv_nmos w=5u l=2u m=1 as=1.5p ad=1.5p ps=10.6u pd=10.6u  ; cascode: keeps that unit's current, and so pc, off VDD
-* ---- start-up: st is high only while the core is off (nc = 0)
+* ---- start-up, st high while nc = 0
 XMS1  st  VSS VDD VDD sg13_lv_pmos w=0.15u l=20u m=1 as=0.05p ad=0.05p ps=0.9u pd=0.9u ; weak pull-up, tens of nA
 XMS2  st  nc  VSS VSS sg13_lv_nmos w=2u l=0.5u m=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u     ; nc up: pulls st to VSS
 XMS3  pg  st  g   VSS sg13_lv_nmos w=0.3u l=2u m=1 as=0.1p ad=0.1p ps=1.2u pd=1.2u     ; kick: pg down, g up; Vgs = -g once running

@@ -1,4 +1,4 @@
-# clip_module layout: IHP SG13_dev PCells, wiring drawn as plain shapes
+# clip_module layout
 import os
 import pya
 
@@ -36,9 +36,8 @@ def label(layer, x, y, text):
     top.shapes(LAYER[layer + ".text"]).insert(pya.DText(text, x, y))
 
 
-# NMOS self-cascode column: lower device turned upright under the wide upper one.
-# The two gates are joined in poly beside the lower device; the gate contact sits
-# between them and its Metal1 runs right to x + 2.3, where a Via1 can land.
+# NMOS self-cascode column, lower device upright
+# The gate contact's Metal1 runs right to x + 2.3, where a Via1 can land.
 def nmos_column(x, y, lower_w, lower_l, upper_w, dummy=False):
     lw, height = lower_w, lower_l + 0.68
     device("nmos", {"w": f"{lower_w}u", "l": f"{lower_l}u", "ng": 1}, x + lw, y, 1)
@@ -74,7 +73,7 @@ def riser(col, y):
 PITCH = 2.6
 X0 = 1.0
 
-# tier 1: ih pair and il trio, 16u/1u over 1u/4u, dummies at the ends
+# tier 1, ih pair and il trio
 Y1 = 1.30
 device("ptap1", {"w": "21.4u", "l": "1u"}, X0 - 0.8, 0.0)
 tier1 = []
@@ -102,7 +101,7 @@ riser(mn2, T_IT)
 rect("Metal2", mn5["drain"] - 0.145, T_IL - 0.1, RIGHT, T_IL + 0.1)
 label("Metal2", RIGHT - 0.3, T_IL, "il")
 
-# tier 2: g stacks, 8u/1u over 0.5u/10u, dummies at the ends
+# tier 2, g stacks
 Y2 = 26.5
 device("ptap1", {"w": "10.9u", "l": "1u"}, X0 - 0.8, 25.2)
 tier2 = []
@@ -116,13 +115,13 @@ for i, name in enumerate(["dummy", "MN3", "MN6", "dummy"]):
 mn3, mn6 = tier2[1], tier2[2]
 diode(mn3)
 
-# s3, s6: the il copies under the g stacks
+# s3 and s6 under the g stacks
 rect("Metal2", mn4["drain"] + 0.145, T_S3 - 0.1, mn3["x"] + 0.15, T_S3 + 0.1)
 rect("Metal2", mn3["x"] + 0.15, T_S3 - 0.1, mn3["x"] + 0.35, Y2 + 0.145)
 rect("Metal2", mn7["drain"] + 0.145, T_S6 - 0.1, mn6["x"] + 0.15, T_S6 + 0.1)
 rect("Metal2", mn6["x"] + 0.15, T_S6 - 0.1, mn6["x"] + 0.35, Y2 + 0.145)
 
-# PMOS pair MP1/MP2, 1u/10u upright, dummies at the ends, ntap below
+# PMOS pair MP1, MP2 over an ntap
 PP = 2.2
 XP = X0 + 4 * PITCH + 1.8
 YP = 26.8
@@ -148,33 +147,33 @@ for i, name in enumerate(["dummy", "MP1", "MP2", "dummy"]):
     pmos.append(x)
 mp1, mp2 = pmos[1], pmos[2]
 
-# MP1 diode, supply labels, VSS rails joined on the left
+# MP1 diode, supply labels, VSS rail
 rect("Metal1", mp1 + 1.20, YG, mp1 + 1.46, YP + 10.61)
 rect("Metal1", mp1 + 0.9, YP + 10.45, mp1 + 1.46, YP + 10.61)
 label("Metal1", XP + 0.5, YP - 1.24, "VDD")
 rect("Metal1", X0 - 0.8, 0.5, X0 - 0.4, 25.7)
 label("Metal1", X0 - 0.6, 0.5, "VSS")
 
-# it: MN2 drain up to the PMOS gates
+# it, MN2 drain to the PMOS gates
 X_IT = X0 + 4 * PITCH + 0.5
 rect("Metal2", mn2["drain"] - 0.145, T_IT - 0.1, RIGHT, T_IT + 0.1)
 rect("Metal2", X_IT - 0.1, T_IT - 0.1, X_IT + 0.1, YG + 0.1)
 rect("Metal2", X_IT - 0.1, YG - 0.1, mp2 + 1.665, YG + 0.1)
 label("Metal2", RIGHT - 0.3, T_IT, "it")
 
-# y: MN3 diode, MN6 gate, MP2 drain
+# y, MN3 diode to MP2 drain
 yc2 = mn3["yc"]
 rect("Metal1", mp2 + 0.3, YP + 10.45, mp2 + 0.7, yc2 + 0.145)
 via1(mp2 + 0.5, yc2)
 rect("Metal2", mn3["gate_via"] - 0.145, yc2 - 0.1, mp2 + 0.645, yc2 + 0.1)
 
-# iout: MN6 drain
+# iout from MN6 drain
 T_IOUT = mn6["top"] + 0.6
 riser(mn6, T_IOUT)
 rect("Metal2", mn6["drain"] - 0.145, T_IOUT - 0.1, RIGHT, T_IOUT + 0.1)
 label("Metal2", RIGHT - 0.3, T_IOUT, "iout")
 
-# keep-alive leg: MNK upright beside tier 2, MPK and MPK2 in the PMOS well grown upwards
+# keep-alive leg beside tier 2
 XNK, YNK = X0 + 4 * PITCH + 0.55, 25.9
 XPK, YPK = pmos[0] + 1.46, YP + 10.9
 XPK2, YPK2 = RIGHT - 0.31, YP + 1.4
@@ -185,7 +184,7 @@ device("pmos", {"w": "0.15u", "l": "16u", "ng": 1}, XPK2, YPK2, 1)
 rect("NWell", XP - 0.7, YP - 2.1, RIGHT, YPK2 + 17.05)
 rect("pSD", XP - 0.3, YP - 0.18, XPK2 + 0.225, YPK2 + 16.92)
 
-# MNK: source on the tier 2 tap, gate from the il line
+# MNK source and gate
 rect("Metal1", XNK - 1.15, YNK + 0.02, XNK - 0.02, YNK + 0.28)
 rect("GatPoly", XNK, YNK + 0.95, XNK + 0.45, YNK + 1.25)
 poly_contact(XNK + 0.30, YNK + 1.10)
@@ -193,7 +192,7 @@ rect("Metal1", XNK + 0.17, T_IL, XNK + 0.43, YNK + 1.23)
 via1(XNK + 0.30, T_IL)
 rect("Metal2", XNK + 0.155, T_IL - 0.1, mn5["drain"], T_IL + 0.1)
 
-# kn: MNK drain, MPK diode, MPK2 gate
+# kn net
 rect("Metal1", XNK - 0.28, Y_KN - 0.13, XPK2 - 0.56, Y_KN + 0.13)
 rect("Metal1", XPK - 0.26, YPK + 2.45, XPK, Y_KN)
 rect("GatPoly", XPK + 0.1, YPK + 0.9, XPK + 0.59, YPK + 1.2)
@@ -202,11 +201,11 @@ rect("Metal1", XPK + 0.31, YPK + 0.92, XPK + 0.57, Y_KN)
 rect("GatPoly", XPK2 - 0.84, Y_KN - 0.15, XPK2 - 0.35, Y_KN + 0.15)
 poly_contact(XPK2 - 0.69, Y_KN)
 
-# VDD: MPK onto the first dummy's top, MPK2 onto the last dummy's strip
+# VDD of MPK and MPK2
 rect("Metal1", XPK - 0.26, YP + 10.5, XPK, YPK + 0.23)
 rect("Metal1", pmos[3] + 1.20, YPK2 + 0.02, XPK2 - 0.02, YPK2 + 0.28)
 
-# y: MPK2 drain over Metal2 to MP2's
+# y from MPK2 drain
 via1(XPK2 - 0.15, YPK2 + 16.59)
 rect("Metal1", XPK2 - 0.295, YPK2 + 16.4, XPK2 - 0.005, YPK2 + 16.735)
 rect("Metal2", XPK2 - 0.25, yc2 - 0.1, XPK2 - 0.05, YPK2 + 16.69)

@@ -1,4 +1,4 @@
-# htc_source layout: SG13_dev PCells placed one by one, wiring drawn as plain shapes
+# htc_source layout
 import os
 import sys
 
@@ -19,7 +19,7 @@ channel("B", 1.3, ["ih1", "ih2", "ih3", "ih4", "pch", "st", "VSS", "x", "d", "pb
                    "h1", "h2", "h3", "h4"])
 channel("A", 30.4, ["pb", "d"])
 
-# ---- 1:8 pair: MPA (A) against the diode MPB (B), end dummies
+# ---- 1:8 pair, MPA (A) and diode MPB (B)
 P1_ROW = "DBBBBABBBBD"
 P1_TOP = 29.0
 units = [Mos("pmos", "8u", "8u", 6.5 + 9.28 * i, P1_TOP) for i in range(len(P1_ROW))]
@@ -37,7 +37,7 @@ for kind, dev in zip(P1_ROW, units):
 gate_line(units[1].gates[0].center().x, units[-2].strips[1].center().x, P1_TOP)
 stub(units[5].gates[0].center().x + 2.0, P1_TOP + 0.53, "A", "pb")
 
-# ---- output legs MH1..MH4, two units each, mirrored about the centre; gates below
+# ---- output legs, mirrored about the centre
 P2_ROW = ["D", "h1", "h2", "h3", "h4", "h4", "h3", "h2", "h1", "D"]
 P2_TOP = 18.2
 units = [Mos("pmos", "8u", "8u", 11.14 + 9.28 * i, P2_TOP) for i in range(len(P2_ROW))]
@@ -53,7 +53,7 @@ for net, dev in zip(P2_ROW, units):
 gate_line(units[1].gates[0].center().x, units[-2].gates[0].center().x, P2_TOP - 8.0, -1)
 stub(units[5].gates[0].center().x - 2.0, P2_TOP - 8.53, "B", "pb")
 
-# ---- cascodes MH1C..MH4C, bias diode MPCH, start-up pull-up MS1
+# ---- cascodes, bias diode, pull-up MS1
 P3_ROW = [("h1", "ih1"), ("h1", "ih1"), ("h2", "ih2"), ("h2", "ih2"),
           ("h3", "ih3"), ("h3", "ih3"), ("h4", "ih4"), ("h4", "ih4")]
 x = 6.5
@@ -79,7 +79,7 @@ stub(*strip_end(drain, +1), "B", "st")
 stub(*gate_pad(dev, dev.gates[0]), "B", "VSS")
 P3_RIGHT = dev.act.right
 
-# ---- NMOS: MN1 and its copy MN5, start-up MS2 and MS3
+# ---- NMOS row with start-up
 N_ROW = [("3u", "4u", "x", "d", "VSS"), ("3u", "4u", "x", "pch", "VSS"),
          ("0.3u", "2u", "st", "pb", "x"), ("2u", "0.5u", "d", "st", "VSS")]
 x = 67.0
@@ -95,7 +95,7 @@ gate_line(pads["x"][0][0], pads["x"][1][0], 0.0)
 stub(*pads["x"][0], "B", "x")
 stub(*pads["st"][0], "B", "st")
 
-# follower MN2 on its side, one 20u finger as drawn in the schematic; gate tab on the left
+# follower MN2, one finger on its side
 dev = Mos("nmos", "20u", "1u", x + 0.2, 0.0, rot=90)
 source, drain = dev.strips
 stub(*strip_end(drain, +1), "B", "pb")
@@ -112,10 +112,9 @@ tie = pcell("ptap1", w="101u", l="0.6u")
 top.insert(pya.DCellInstArray(tie.cell_index(), pya.DTrans(pya.DVector(8.0, -11.6))))
 stub(90.0, -11.3, "D", "VSS")
 
-# ---- rsil: 24 segments of 100u in series, two dummy strips on each side
-# The kit's rsil PCell draws no bends, so b = 23 becomes b + 1 straight segments joined in
-# Metal1, each with the schematic's l. Each dummy strip is shorted along its length and
-# tied to VSS, so LVS drops it.
+# ---- rsil, 24 segments and four dummies
+# b = 23 is drawn as 24 straight 100u segments joined in Metal1, because the kit's rsil PCell
+# draws no bends. Each dummy strip is shorted and tied to VSS so that LVS drops it.
 RES_Y = -32.85
 res = pcell("rsil", w="0.5u", l="100u", NumberOfSegments=24, SegmentConnection="Serial",
             SegmentSpacing="0.8u")

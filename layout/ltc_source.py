@@ -1,4 +1,4 @@
-# ltc_source layout: SG13_dev PCells placed one by one, wiring drawn as plain shapes
+# ltc_source layout
 import os
 import sys
 
@@ -20,7 +20,7 @@ channel("B", 16.9, ["g", "nc", "st", "xm", "pcx", "pg", "pc", "ilm"])
 channel("A", 33.5, ["VSS", "st", "pc", "g", "a", "pg", "nc",
                     "il1", "il2", "il3", "il4", "it1", "it2", "it3", "it4"])
 
-# ---- K pair: MN1 (2 units, A) against MN2 (16 units, B), end dummies
+# ---- K pair, MN1 (A) and MN2 (B)
 K_ROW = "DBBBABBBBBBBBBBABBBD"
 x = 7.5
 for i, kind in enumerate(K_ROW):
@@ -41,7 +41,7 @@ for i, kind in enumerate(K_ROW):
         stub(gx, gy, "C", "g")
 gate_line(x + 2.34 + 5.28, x + 2.34 + 5.28 * 18, 5.0)
 
-# ---- cascodes, bias copies, start-up NMOS (tops aligned)
+# ---- cascodes, bias copies, start-up
 ROW2 = [("MNM", "5u", "4u", "g", "xm", "VSS"), ("MN5", "5u", "4u", "g", "pcx", "VSS")]
 ROW2 += [("MN2C", "5u", "4u", "nc", "pg", "x")] * 16
 ROW2 += [("MN5C", "5u", "2u", "nc", "pc", "pcx"), ("MNMC", "5u", "2u", "nc", "ilm", "xm"),
@@ -74,10 +74,9 @@ for y, width in ((-3.0, "104u"), (9.2, "119u")):
 stub(36.24, -2.7, "D", "VSS")
 stub(23.35, 9.5, "C", "VSS")
 
-# ---- rsil: 28 segments of 100u in series, two dummy strips on each side
-# The kit's rsil PCell draws no bends, so b = 27 becomes b + 1 straight segments joined in
-# Metal1, each with the schematic's l. Each dummy strip is shorted along its length and
-# tied to VSS, so LVS drops it.
+# ---- rsil, 28 segments and four dummies
+# b = 27 is drawn as 28 straight 100u segments joined in Metal1, because the kit's rsil PCell
+# draws no bends. Each dummy strip is shorted and tied to VSS so that LVS drops it.
 rtrans = pya.DTrans(pya.DTrans.R270, pya.DVector(9.0, -5.95))
 res = pcell("rsil", w="0.5u", l="100u", NumberOfSegments=28, SegmentConnection="Serial",
             SegmentSpacing="0.8u")
@@ -93,7 +92,7 @@ rect("Metal1", 6.9, -29.4, 7.1, -4.45)
 stub(7.0, -4.6, "D", "VSS")
 stub(8.8, -6.2, "D", "s")
 
-# ---- PMOS mirror row (pg): output legs, core mirror, dummies at both ends
+# ---- PMOS mirror row on pg
 P_ROW = ["D", "nc", "il1", "il3", "it3", "it4", "it2", "it4", "a", "pg", "it3",
          "pg", "a", "it4", "it2", "it4", "it3", "il4", "il2", "it1", "D"]
 TY = 23.5
@@ -112,7 +111,7 @@ for i, (net, dev) in enumerate(zip(P_ROW, units)):
 rect("Metal1", units[1].act.right + 0.17, ym - 0.13, units[-2].act.left - 0.17, ym + 0.13)
 stub((units[9].act.right + units[10].act.left) / 2, ym, "A", "pg")
 
-# dummies: gate, drain and source to VDD on the outer side
+# dummies tied to VDD outside
 for dev, side in ((units[0], -1), (units[-1], +1)):
     edge = dev.act.left if side < 0 else dev.act.right
     outer = edge + 0.3 * side
@@ -122,7 +121,7 @@ for dev, side in ((units[0], -1), (units[-1], +1)):
     for strip in dev.strips:
         rect("Metal1", outer, strip.bottom, edge - 0.1 * side, strip.top)
 
-# ---- other PMOS: cascode MP1C (2 units), bias diode MPC, start-up pull-up MS1
+# ---- MP1C, bias diode MPC, pull-up MS1
 MISC = [("MP1C", "4u", "2u"), ("MP1C", "4u", "2u"), ("MPC", "1u", "10u"), ("MS1", "0.15u", "20u")]
 x = 105.0
 top_edge = TY + 8.68

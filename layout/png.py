@@ -1,4 +1,4 @@
-# Generates doc/layout_CELL.png from build/layout/CELL.gds: klayout -zz -r layout/png.py -rd cells="a b"
+# doc/layout_CELL.png from build/layout/CELL.gds (make png)
 import os
 
 import pya

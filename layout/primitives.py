@@ -1,4 +1,4 @@
-# Drawing helpers shared by the two source layouts: layers, small shapes, one PCell device, M3 tracks
+# drawing helpers of the two source layouts
 import os
 
 import pya
@@ -105,7 +105,7 @@ def strip_end(strip, side):
     return x, (strip.top - 0.2) if side > 0 else (strip.bottom + 0.2)
 
 
-# ---- channels: M3 tracks, M2 stubs, M4 risers
+# ---- channels of M3 tracks
 tracks = {}
 m2 = []
 
@@ -146,7 +146,7 @@ def finish(riser_x, riser_y, ports, edge):
             rect("Metal4.pin", x - 0.1, max(ys), x + 0.1, max(ys) + 0.5)
             top.shapes(L["Metal4.pin"]).insert(pya.DText(net, pya.DTrans(pya.DVector(x, max(ys) + 0.25))))
 
-    # Metal2 stubs of different nets must clear 0.21 um; stop here rather than in LVS.
+    # Fail here on Metal2 stubs of different nets closer than 0.21 um rather than in LVS.
     for i, a in enumerate(m2):
         for b in m2[i + 1:]:
             if a[4] != b[4]:

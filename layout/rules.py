@@ -1,4 +1,4 @@
-"""Two of the kit's rules measured on a drawn block: the substrate-tie reach (LU.b) and the wide-metal space."""
+"""Substrate-tie reach (LU.b) and wide-metal space of a drawn block."""
 
 from __future__ import annotations
 
@@ -13,11 +13,11 @@ LAYERS = {
     "Metal5": (67, 0), "TopMetal2": (134, 0),
 }
 
-# every part of an N+ area outside a well within this reach of a substrate tie
+# LU.b, N+ outside a well within this reach of a tie
 TIE_REACH_UM = 20.0
 REACH_STEP_UM = 0.5
 
-# (layer, wider than, parallel run above, space at least), all in um
+# (layer, wider than, parallel run above, space at least), um
 WIDE_RULES = [("Metal1", 0.30, 1.0, 0.22)]
 WIDE_RULES += [(f"Metal{n}", 0.39, 1.0, 0.24) for n in range(2, 6)]
 WIDE_RULES += [(f"Metal{n}", 10.0, 10.0, 0.60) for n in range(1, 6)]

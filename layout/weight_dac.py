@@ -1,4 +1,4 @@
-# weight_dac layout: common-centroid PMOS unit array, IHP SG13_dev PCells, plain wiring
+# weight_dac layout
 import os
 import pya
 
@@ -39,10 +39,9 @@ def label(layer, x, y, text):
     top.shapes(LAYER[layer + ".text"]).insert(pya.DText(text, x, y))
 
 
-# unit array map, 8 x 8 inside a ring of dummies: D diode, 4..0 legs, X spare dummy.
-# The diode takes the checkerboard and each leg is point-symmetric about the centre.
-# The first string is the bottom row. The top half is the bottom half turned by 180 degrees,
-# with the spare dummy X opposite leg 0.
+# unit map, bottom row first: D diode, 0..4 legs, X spare dummy
+# The top half is the bottom half turned by 180 degrees (X opposite leg 0), which keeps the
+# diode on the checkerboard and every leg point-symmetric about the centre.
 HALF = ["4D3D2D4D",
         "D4D2D3D4",
         "3D4D1D4D",
@@ -60,12 +59,9 @@ XC = X0 + 10 * PITCH_X + 1.0
 COLUMN_X = {net: XC + 0.45 * i for i, net in enumerate(COLUMNS)}
 reach = {net: [] for net in COLUMNS}
 
-# Side columns of the ring: every dummy gate is a full device in the extracted netlist, so the
-# dummies are drawn merged to keep the simulated netlist small. Each tier of a side column is
-# the unit PCells row by row, joined by active and poly into straight gates: the tier beside
-# the array only across the gate-line gaps, the tier behind it over the full height, through
-# the ntap rows. What lies beside the edge units is as in a unit cell. The top and bottom rows
-# stay one device a poly line, because bent gates on Activ are not allowed (Gat.f).
+# The ring's side columns are drawn as merged tiers to keep the extracted netlist small,
+# where every dummy gate is a device of its own. The top and bottom rows stay one device a
+# poly line, because bent gates on Activ are not allowed (Gat.f).
 LOWER = (0.0, 8.68, 0.34, 8.34)     # active x1, x2 and poly x1, x2 of a tier in the unit
 UPPER = (8.89, 10.57, 9.23, 10.23)
 SIDE = {0: LOWER, 9: UPPER}         # the full-height tier of each side column
@@ -73,11 +69,11 @@ FACING = {0: UPPER, 9: LOWER}
 
 
 def row_origin(r):
-    # gate-side edge of the row's actives; odd rows are mirrored (gate side on top)
+    # gate-side edge, odd rows mirrored
     return PAIR * (r // 2) + (10.5 if r % 2 else 0.0)
 
 
-# one unit: lower 1u/8u and upper 4u/1u, gates joined by a poly bar on the gate side
+# one unit, gates joined by a poly bar
 def unit(x, r, c, kind, tracks):
     y0 = row_origin(r)
     s = -1 if r % 2 else 1
@@ -94,7 +90,7 @@ def unit(x, r, c, kind, tracks):
     box("Metal1", 8.45, 0.2, 9.12, 0.8)
     box("Metal1", 0.07, 0.0, 0.23, 4.9)
     if kind in ".X":
-        # dummy: gate, drains and sources all on the ntap (VDD)
+        # dummy, every terminal on VDD
         if not upper_full:
             box("GatPoly", 9.58, 4.0, 9.88, 4.43)
             box("Cont", 9.65, 4.20, 9.81, 4.36)
@@ -103,12 +99,12 @@ def unit(x, r, c, kind, tracks):
         box("Metal1", 8.96, 4.0, 9.12, 4.9)
         box("Metal1", 10.34, 4.0, 10.50, 4.9)
         if upper_full and r in (0, 9):
-            # full-height upper tier: its gate is tied on the outer gate bar
+            # full-height upper tier, gate on the outer bar
             box("Cont", 9.93, -0.44, 10.09, -0.28)
             box("Metal1", 9.88, -0.49, 10.50, -0.23)
             box("Metal1", 10.34, -0.49, 10.50, 0.0)
         elif upper_full:
-            # lower tier without a gate bar: tied at its far end
+            # lower tier, gate tied at its far end
             box("GatPoly", 0.34, 1.0, 0.64, 1.6)
             box("Cont", 0.41, 1.3, 0.57, 1.46)
             box("Metal1", 0.07, 1.25, 0.62, 1.51)
@@ -148,8 +144,8 @@ for c, tier in SIDE.items():
         rect("Activ", x + facing[0], PAIR * j + 10.5, x + facing[1], PAIR * (j + 1))
         rect("GatPoly", x + facing[2], PAIR * j + 10.5, x + facing[3], PAIR * (j + 1))
 
-# ntap rows (VDD) between row pairs and between the full-height tiers, tied together on the
-# left; the start keeps the ntap contacts on their 0.34 um grid from X0 - 1.5
+# ntap rows (VDD), tied on the left
+# NTAP_LEFT keeps the ntap contacts on their 0.34 um grid from X0 - 1.5.
 NTAP_LEFT = X0 - 1.5 + 32 * 0.34
 NTAP_RIGHT = NTAP_LEFT + 97.72
 for j in range(5):
@@ -164,7 +160,7 @@ for j in range(4):
     rect("pSD", X0 - 0.35, PAIR * j + 6.05, RIGHT_ARRAY + 0.35, PAIR * (j + 1) + 4.45)
 rect("pSD", X0 - 0.35, PAIR * 4 + 6.05, RIGHT_ARRAY + 0.35, PAIR * 4 + 11.1)
 
-# gate lines (iin) between rows 1-2, 3-4, 5-6, 7-8
+# iin gate lines between row pairs
 for j in range(4):
     yb, ya = PAIR * j + 10.5, PAIR * (j + 1)
     rect("Metal1", X0 + PITCH_X, yb + 0.26, COLUMN_X["iin"] + 0.2, ya - 0.26)
@@ -172,7 +168,7 @@ for j in range(4):
     via2(COLUMN_X["iin"], (yb + ya) / 2, pad=0.19)
     reach["iin"].append((COLUMN_X["iin"], (yb + ya) / 2))
 
-# pass switches 0.3u/0.13u below the array, one group a leg, gates joined by poly
+# pass switches, one group a leg
 YS = -2.0
 GROUPS = [("4", 16), ("3", 8), ("2", 4), ("1", 2), ("0", 1)]
 TURN = {"4": 1.2, "3": 0.7, "2": 0.2, "1": -0.3, "0": -0.8}
@@ -204,7 +200,7 @@ label("Metal1", first_source + 0.5, YS - 0.7, "iout")
 device("ptap1", {"w": f"{x - first_source + 1.0}u", "l": "1u"}, first_source - 1.0, YS - 2.1)
 label("Metal1", first_source, YS - 1.6, "VSS")
 
-# tracks to the column of their net, columns joined top to bottom
+# tracks to their net's column
 for net, points in reach.items():
     xc = COLUMN_X[net]
     for px, py in points:

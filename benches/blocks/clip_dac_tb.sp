@@ -1,51 +1,28 @@
-* clip_dac_tb: one clip_module into one weight_dac, ih swept 0..4 uA with it = il = 1 uA
-* Design bench for the two blocks. Inputs are bench current sources at the pins (it for
-* module n = 1); the DAC output goes into a 0.45 V source that stands for the summing
-* node's NMOS diode; bits come from VDD or 0 through 1 kOhm. Models, corner, temperature
-* and vdd come from the caller.
-* Figures (printed as name = value):
-*   floor_na        f at ih = 0.5 uA, ideal it source (nA)
-*   floor_leg_na    f at ih = 0.5 uA, it from an uncascoded PMOS leg in triode (nA)
-*   knee_below_na   f at ih = it - 50 nA, ideal it source (nA, sharp knee: 0)
-*   knee_above_na   f at ih = it + 50 nA, ideal it source (nA, sharp knee: 50)
-*   knee_below_leg_na, knee_above_leg_na   the same with the PMOS it leg (nA)
-*   slope           df/dih between ih = 1.2 and 1.8 uA (ideal 1)
-*   offset_na       turn-on point of that line minus it (nA, ideal 0)
-*   knee_hi_pct     clip level minus f at ih = it + il, in % of the clip level
-*   knee_hi2_pct    clip level minus f at ih = it + il + 100 nA, in % of the clip level
-*   clip_pct        f at ih = 4 uA against il = 1 uA (%)
-*   ih_room_v       VDD - V(ih) at ih = 4 uA (the cascoded ih leg needs >= 0.35 V)
-*   it_room_v       VDD - V(it) at ih = 1.05 uA, module conducting (the it leg needs >= 0.15 V)
-*   dac_err_pct_cN  DAC output against N/32 * f at ih = 1.5 uA (f near 0.5 uA), N = 1, 8, 16, 31
-*   dac_max_na_cN   largest |output - N/32 * f| over the whole sweep (nA)
-*   dac_gain_pct    code-31 output against 31/32 * f at ih = 3 uA (f = il, near 1 uA)
-*   dac_inl_lsb     largest deviation of the 32 codes from the end-point line at f near 1 uA (LSB)
-*   dac_dnl_lsb     largest step deviation from the mean step over the 32 codes (LSB)
-*   idd_ua          supply current of the two blocks alone at ih = 2 uA, code 31 (uA)
+* clip_dac_tb, clip_module into weight_dac
+* models, corner and vdd from the caller
 .include ../../ip/clip_module.spice
 .include ../../ip/weight_dac.spice
-* itl1/itl2: with the ideal it source above ih, V(it) rises until MP1's drain junction
-* clamps it (about VDD + 0.8 V at -40 C). The larger iteration limits cut the points that
-* fall back on gmin and source stepping; at ss and -40 C a few points below turn-on still
-* end in ngspice's transient operating point (a pure DC circuit, no latch or loop here).
+* Raised itl1/itl2 cut the points that fall back on gmin and source stepping, where the
+* ideal it source above ih drives V(it) up until MP1's drain junction clamps it (about
+* VDD + 0.8 V at -40 C). At ss, -40 C a few points below turn-on still end in ngspice's
+* transient operating point (a pure DC circuit, no latch or loop here).
 .option method=gear reltol=1e-4 itl1=500 itl2=1000
 VDD vdd 0 {vdd}
-* inputs: ih swept; it ideal (Iit) or, in part 4, from an uncascoded bench PMOS leg
-* (Iref into XPR, copied by XPL) as the low-TC source drives it; il ideal
+* inputs, it ideal or from a PMOS leg
 Iih vdd ih 0
 Iit vdd it 1u
 Iref ipr 0 0
 XPR ipr ipr vdd vdd sg13_lv_pmos w=1u l=4u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XPL it ipr vdd vdd sg13_lv_pmos w=1u l=4u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 Iil vdd il 1u
-* the two blocks; VF measures f, VCL and VDA their supply currents
+* the two blocks, DAC into 0.45 V
 VCL vdd vcl 0
 VDA vdd vda 0
 XCM vcl 0 ih it il f clip_module
 VF fd f 0
 XWD vda 0 fd b0 b1 b2 b3 b4 sum weight_dac
 VSUM sum 0 0.45
-* bits from VDD or 0 through 1 kOhm; the code is the value of Vcode (b4 = MSB)
+* bits from Vcode through 1 kOhm
 Vcode code 0 31
 Bb0 b0s 0 V = {vdd}*(floor((v(code)+0.5)/1) - 2*floor((v(code)+0.5)/2))
 Bb1 b1s 0 V = {vdd}*(floor((v(code)+0.5)/2) - 2*floor((v(code)+0.5)/4))
@@ -58,7 +35,7 @@ Rb2 b2s b2 1k
 Rb3 b3s b3 1k
 Rb4 b4s b4 1k
 .control
-* 1. ideal it source, code 31: the clip transfer f(ih)
+* 1. clip transfer, ideal it, code 31
 dc Iih 0 4.05u 10n
 let f = i(VF)
 let hih = v(vdd) - v(ih)
@@ -95,7 +72,7 @@ echo "clip_pct = $&clip_pct"
 echo "ih_room_v = $&m_hih"
 echo "it_room_v = $&m_hit"
 echo "idd_ua = $&idd_ua"
-* 2. DAC output against code/32 * f over the sweep, codes 1, 8, 16, 31
+* 2. DAC error, codes 1, 8, 16, 31
 foreach c 1 8 16 31
   alter Vcode dc = $c
   dc Iih 0 4.05u 10n
@@ -109,7 +86,7 @@ foreach c 1 8 16 31
   echo "dac_err_pct_c$c = $&errp"
   echo "dac_max_na_c$c = $&devn"
 end
-* 3. DAC linearity at f near 1 uA (ih = 3 uA, f clipped at il): the 32 codes in one sweep
+* 3. DAC linearity, f clipped at il
 alter Iih dc = 3u
 dc Vcode 0 31 1
 let outs = i(VSUM)
@@ -123,7 +100,7 @@ let dac_gain_pct = (outs[31]/(31/32*fs[31]) - 1)*100
 echo "dac_gain_pct = $&dac_gain_pct"
 echo "dac_inl_lsb = $&dac_inl_lsb"
 echo "dac_dnl_lsb = $&dac_dnl_lsb"
-* 4. it from the uncascoded PMOS leg (triode below turn-on), code 31
+* 4. it from the PMOS leg, code 31
 alter Vcode dc = 31
 alter Iit dc = 0
 alter Iref dc = 1u
