@@ -1,20 +1,4 @@
-"""Lietrim's measurement code: the figures of the benches (Lietrim architecture, "Benches").
-
-Pure functions on numpy arrays. Each raises ValueError on empty input, unequal lengths,
-NaN or inf, and on a zero or negative reference where it divides by one: currents are
-handed in as positive sink currents (the CLI's --negate flips ngspice's sign convention),
-so a sign slip in a bench stops here rather than passing as a figure.
-
-CLI: python3 -m lietrim.measure BENCH [options] FILE...
-prints each figure as 'name = number' on stdout and nothing else containing '='; any
-fault goes to stderr with exit status 1. A bench is one function registered with @bench.
-
-ngspice wrdata files (read_wrdata): whitespace-separated real numbers, one header-less
-block (no 'set wr_vecnames'), the same number of columns on every line, blank lines only
-at the end. Plain `wrdata FILE a b` writes a scale/value pair per vector (x a x b: four
-columns); with 'set wr_singlescale' it writes the scale once (x a b). merge_pairs() turns
-the first form into the second after checking that the scale columns agree.
-"""
+"""The benches' figures from their output files: python3 -m lietrim.measure BENCH FILE..."""
 
 from __future__ import annotations
 
@@ -27,6 +11,9 @@ from typing import Callable, Sequence
 import numpy as np
 
 # ---- argument checks
+# Currents come in as positive sink currents (--negate flips ngspice's sign), and every
+# function refuses empty, unequal, non-finite input and a zero or negative reference, so a
+# sign slip in a bench stops here rather than passing as a figure.
 
 
 def _array(x, name: str) -> np.ndarray:
@@ -267,7 +254,12 @@ def flicker_corner(freq, density, white) -> float:
 
 
 def read_wrdata(path: str | os.PathLike, ncols: int) -> tuple[np.ndarray, ...]:
-    """Read an ngspice wrdata file (see the module's docstring) into ncols column arrays.
+    """Read an ngspice wrdata file into ncols column arrays.
+
+    The file is one header-less block of real numbers (no 'set wr_vecnames'). Plain
+    `wrdata FILE a b` writes a scale/value pair per vector (x a x b); with 'set
+    wr_singlescale' the scale comes once (x a b); merge_pairs() turns the first into the
+    second after checking that the scale columns agree.
 
     Raises ValueError on a missing or unreadable file, a line that does not parse, a line
     with another number of columns, a non-finite value, a second block, or no rows."""

@@ -230,7 +230,15 @@ def run(header: str, cells: str, workdir: str, supplies: list[float], blocks_onl
     figs.update(linearity_figures(nominal, workdir))
     figs.update(checked)
 
-    result = trim(model.curves(nominal), target=TARGET)
+    # A die that the trim refuses still has its fitted figures printed, so the rows on them
+    # judge it; the figures of the trimmed output are then missing, and their rows fail.
+    try:
+        result = trim(model.curves(nominal), target=TARGET)
+    except TrimError as exc:
+        print(f"# the trim refused the model's die: {str(exc).replace('=', ':')}")
+        for name, value in figs.items():
+            print(f"{name} = {value:.6g}")
+        return 0
     codes = list(result.weight_codes)
     predicted = {vdd: model.output(p, result.main_code, codes) for vdd, p in params.items()}
     figs["model_worst_pct"] = float(np.max(np.abs(predicted[1.2] / TARGET - 1)) * 100)
@@ -289,7 +297,7 @@ def main(argv: list[str] | None = None) -> int:
         return 2
     try:
         return run(header, cells, workdir, supplies, args.blocks_only, args.check_codes)
-    except (SimError, TrimError, CurveError, ModelError, ValueError) as exc:
+    except (SimError, CurveError, ModelError, ValueError) as exc:
         print(f"modelbench failed: {exc}", file=sys.stderr)
         return 1
 

@@ -39,6 +39,16 @@ temperature, so the modules turn on one by one as the die gets colder.
 | main0..main5 | static input | VDD / VSS | main trim code, main5 = MSB; 1 = VDD = leg on |
 | w1_0..w1_4 .. w4_0..w4_4 | static input | VDD / VSS | weight code of module n, _4 = MSB |
 
+Leaf blocks, one file each in ip/ (currents at tt, 27 C, 1.2 V):
+
+| Cell | Ports | Function |
+|---|---|---|
+| ltc_source | VDD VSS ilm il1..il4 it1..it4 | low-TC unit current u, about 1 uA: ilm sinks u, il_n source u, it_n source n*u |
+| htc_source | VDD VSS ih1..ih4 | high-TC current I_HTC, about 2 uA into each ih_n |
+| clip_module | VDD VSS ih it il iout | iout sinks f = min(max(ih - it, 0), il); used four times |
+| weight_dac | VDD VSS iin b0..b4 iout | iin is a PMOS diode that f flows out of; iout sources code/32 * f |
+| sum_mirror | VDD VSS iref iw1..iw4 main0..main5 OUT | main trim (59 + c)/20 * u plus the weights into the summing node, 1:4 to OUT |
+
 ## Key parameters
 
 | Parameter | Min | Typ | Max | Unit |

@@ -143,19 +143,34 @@ from the project's root on 2026-12-25.
   difference ih - it. The trim reads each die's own curves, so this moves codes, not the
   trimmed error.
 - **Keep-alive leg.** See convergence above.
+- **Hot-end floor.** The mirrors that must be off below turn-on (MP1/MP2, MN3/MN6) have W/L
+  of 0.1 or less, so the floor at ff and 110 C stays near 3 nA, 0.3 % of u, on the
+  schematic; the extracted block gives 0.85 % (row clip_floor, limit 1 %).
 
 ## Weight DAC (ip/weight_dac.spice)
 
 - **Gate current of wide switches.** 1u/0.5u switches per unit let the code pins' gate
   current show at code 31. Fix: 0.3u/0.13u switches. With every code bit on, the 26 pins
   draw 3.6 nA at ff_hot, 85 C and 4.3 nA at 125 C in all (row code_pin_leak, at most 5 nA,
-  0.1 % of the summing node; sim ff_hot).
+  0.1 % of the summing node; sim ff_hot). With the wide switches the code-31 output was
+  0.9 % high at ff, 85 C and moved 6 %/V with V(iout), whatever the cascode.
+- **Headroom of the diode.** V(iin) sits at VDD - 0.39 V at tt and VDD - 0.47 V at ss and
+  -40 C with f = 1 uA, which leaves the clip module's output stack at least 0.5 V.
 
 ## Summing mirror (ip/sum_mirror.spice)
 
 - **NMOS pass switch as cascode.** It does not act as one. Fix: every PMOS leg has a
   low-voltage PMOS cascode (gate vcp).
 - **Output mirror and switches.** Resized to W/L 1 at L = 2 um and 2u/0.5u switches.
+  Switches of 0.5u/0.5u dropped 0.48 V at ss, -40 C, 1.08 V with the node at 0.58 V and
+  starved the 32-unit leg; 1u/0.25u dropped 0.68 V; at L = 0.13u the threshold at ss,
+  -40 C starved a leg already at 8 uA in the node. The always-on weight pass devices'
+  gate current from VDD adds about 0.05 % to the line change at ff, 85 C.
+- **Operating point.** With u = 1 uA the iref pin sits at VDD - Vsg, about 0.78 V at tt,
+  27 C, and the weight pins at 0.35 to 0.47 V with 5 uA at the node. The block draws
+  6.5 uA at tt: iref 1 uA, main legs 5.06 uA at code 32, two bias legs 0.44 uA. These
+  are schematic figures from benches/blocks/sum_mirror_tb.sp at the five corners and
+  operating-point sweeps of u from 0.75 to 1.5 uA, run while sizing.
 
 ## Layout (layout/*.py)
 
