@@ -74,6 +74,7 @@ png: layout
 # long records by the model (outside CI), written to doc/records/*.csv by lietrim/records.py;
 # TRANSISTORS is a signoff run folder of signoff/lietrim.toml with the trim's 20 samples
 TRANSISTORS ?= build/signoff/lietrim
+TRANSISTORS_LABEL ?= make test of $(shell date +%F)
 RECORD_LABEL ?= make records of $(shell date +%F)
 records: setup layout
 	signoff sim signoff/lietrim.toml model --corner tt,ss_cold,ff_hot,sf,fs --samples 0 --out build/records/model_corners
@@ -82,7 +83,7 @@ records: setup layout
 	signoff sim records/model.toml model_supply --corner tt --samples 0 --out build/records/model_supply
 	signoff sim records/model.toml model_linearity --corner tt,ss_cold,ff_hot,sf,fs --samples 0 --out build/records/model_linearity
 	signoff sim signoff/lietrim.toml trim --corner tt,ss_cold,ff_hot,sf,fs --schematic --samples 0 --out build/records/trim_schematic
-	$(PYTHON) -m lietrim.records model build/records --transistors $(TRANSISTORS) --label "$(RECORD_LABEL)"
+	$(PYTHON) -m lietrim.records model build/records --transistors $(TRANSISTORS) --transistors-label "$(TRANSISTORS_LABEL)" --label "$(RECORD_LABEL)"
 	$(PYTHON) -m lietrim.records schematic build/records/trim_schematic --label "$(RECORD_LABEL)"
 
 # the datasheet's inputs from a run of make test (rows, trimmed curves, areas) into doc/records/

@@ -219,8 +219,8 @@ def build() -> str:
     step_min = corner_worst("main_trim_step_min")
     step_max = corner_worst("main_trim_step_max")
     idd = corner_worst("supply_current")["tt"]
-    freq = np.array([number(r["frequency_hz"]) for r in noise_rows])
-    dens = np.array([number(r["density_a_rthz"]) for r in noise_rows])
+    freq = np.array([number(r["freq_hz"]) for r in noise_rows])
+    dens = np.array([number(r["density_a_per_rthz"]) for r in noise_rows])
     n1k = measure.density_at(freq, dens, 1e3)
     total_area = sum(number(a["area_um2"]) for a in areas)
     w("## Key parameters")
@@ -262,7 +262,6 @@ def build() -> str:
         cells = []
         for c in CORNERS:
             cells.append(fmt(worst(row, corners[c]), 4) if c in corners else "")
-        samples = [v for c, v in corners.items() if c == "tt" and "sample" in name]
         if name == "mismatch_retrimmed":
             values = by_row[name]["tt"]
             cells = [f"{len(values)} samples: mean {fmt(np.mean(values))}, worst {fmt(max(values))}",
@@ -353,7 +352,7 @@ def build() -> str:
     w(f"Each die re-trimmed, worst error from 20 uA over -40 to 85 C at 1.2 V, tt ({records_run}). "
       "The model's dies draw each block's parameters from a Gaussian with the mean and covariance "
       "of the block benches at 20 mismatch seeds (one draw a block instance). The transistor "
-      f"samples are the trim bench's 20 mismatch samples from {source(mm_c[1:]) if len(mm_c) > 1 else ci_run}.")
+      f"samples are the trim bench's 20 mismatch samples from {source(mm_c[1:])}.")
     w("")
     body = []
     for name, label in (("model_1000", "model, 1000 dies"),
@@ -396,7 +395,8 @@ def build() -> str:
     # noise
     f10 = measure.density_at(freq, dens, 10.0)
     f100k = measure.density_at(freq, dens, 1e5)
-    corner_hz = measure.flicker_corner(freq, dens)
+    white = measure.white_density(freq, dens, 10.0, 1e5)
+    corner_hz = measure.flicker_corner(freq, dens, white)
     lf = measure.band_rms(freq, dens, 0.1, 10.0)
     wide = measure.band_rms(freq, dens, 10.0, 1e6)
     w("## Noise")
@@ -409,7 +409,8 @@ def build() -> str:
         ["Density at 10 Hz", fmt(f10 * 1e12), "pA/sqrt(Hz)"],
         ["Density at 1 kHz", fmt(n1k * 1e12), "pA/sqrt(Hz)"],
         ["Density at 100 kHz", fmt(f100k * 1e12), "pA/sqrt(Hz)"],
-        ["1/f corner", fmt(corner_hz), "Hz"],
+        ["White level (A/f + B through 10 Hz and 100 kHz)", fmt(white * 1e12), "pA/sqrt(Hz)"],
+        ["1/f corner (density at sqrt(2) times the white level)", fmt(corner_hz), "Hz"],
         ["Integrated, 0.1 to 10 Hz", fmt(lf * 1e9), "nA rms"],
         ["Integrated, 10 Hz to 1 MHz", fmt(wide * 1e9), "nA rms"],
     ])

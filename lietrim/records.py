@@ -163,6 +163,7 @@ def main(argv: list[str] | None = None) -> int:
     rec.add_argument("runs", help="build/records, as make records leaves it")
     rec.add_argument("--transistors", required=True,
                      help="a signoff run folder of signoff/lietrim.toml with the trim's 20 samples")
+    rec.add_argument("--transistors-label", required=True, help="that run's name")
     col = sub.add_parser("collect", help="a CI run's rows, trimmed curves and block areas")
     col.add_argument("build", help="the build/ folder of a run of make test")
     sch = sub.add_parser("schematic", help="the trim bench on the schematic at the corners")
@@ -173,7 +174,8 @@ def main(argv: list[str] | None = None) -> int:
     args = ap.parse_args(argv)
     try:
         if args.what == "model":
-            return write_records(args.runs, args.transistors, args.out, args.label)
+            return write_records(args.runs, args.transistors, args.out, args.label,
+                                 transistors_label=args.transistors_label)
         if args.what == "collect":
             return collect(args.build, args.out, args.label)
         return schematic(args.run, args.out, args.label)
@@ -250,7 +252,8 @@ def schematic(run: str, out: str, label: str) -> int:
     return 0
 
 
-def write_records(runs: str, transistors: str, out: str, label: str, dies: int = DIES) -> int:
+def write_records(runs: str, transistors: str, out: str, label: str, dies: int = DIES,
+                  transistors_label: str = "") -> int:
     os.makedirs(out, exist_ok=True)
     made = f"written by lietrim/records.py (make records) from {label}"
 
@@ -304,10 +307,12 @@ def write_records(runs: str, transistors: str, out: str, label: str, dies: int =
     summary.append(["model_nominal", "worst_pct", nominal_worst])
     write_csv(os.path.join(out, "mismatch_summary.csv"),
               [f"worst deviation from 20 uA over -40..85 C at 1.2 V, each die re-trimmed; {made}",
-               f"transistor_samples: the trim bench's mismatch samples in {transistors} (extracted)"],
+               f"transistor_samples: the trim bench's 20 mismatch samples, extracted, from"
+               f" {transistors_label or transistors}"],
               ["set", "statistic", "value"], summary)
     write_csv(os.path.join(out, "mismatch_transistors.csv"),
-              [f"the trim bench's 20 mismatch samples, extracted, from {transistors}; {made}"],
+              [f"the trim bench's 20 mismatch samples, extracted, and the model of each sampled"
+               f" block bench; {made}", f"transistors from {transistors_label or transistors}"],
               ["sample", "worst_pct", "model_sample_worst_pct"],
               [[i + 1, float(t), float(b)] for i, (t, b) in
                enumerate(zip(tran, bench_worst))])

@@ -35,6 +35,17 @@ from the project's root on 2026-12-25.
   1.5 %. On the synthetic die, a coldest module that wants -20 or 50 stops; one that wants
   -12 or 45 is polished to 1.76 % or 1.87 % by the other codes, and one that wants 40 to
   1.24 %, so the rule as written lets those pass.
+- **Mismatch sample 17.** In the CI run of 2026-12-25 (extracted) the sample trims to
+  32/24/11/31/0 with 1.70 % measured and 1.75 % predicted, over the 1.5 % target (the row's
+  limit is 3 %). Steps 1 to 3 give 35/21/8/31/0 (2.61 % predicted): module 2's weight comes
+  out at 8 against 12 at tt and module 3 runs to its bound, and the best codes by a search
+  of the same curves (main and w1, w2 within 8 of the first pass, w3 over 0..31) are
+  36/17/15/13/0 with 0.67 %, too far for the polish to reach. Three attempts, by
+  superposition on the sample's own curves (a script run on the run folder's curves.csv):
+  a polish within 4 codes gives 34/21/12/27/0 and 1.26 %, within 5 codes 1.20 %, within 6
+  codes 1.05 %. The target is reachable with a wider polish, which the architecture's
+  procedure (polish within 3 codes) does not allow, so the procedure stays as specified
+  and the sample stays listed.
 
 ## Main trim (ip/sum_mirror.spice)
 
@@ -196,6 +207,33 @@ from the project's root on 2026-12-25.
   module to one fixed name in the temporary folder and deletes it after loading, and the
   two faults' builds ran klayout at the same time. `make layout` now gives each klayout
   process a temporary folder of its own (TMPDIR).
+
+## Error model (lietrim/model.py, lietrim/modelbench.py)
+
+The model bench simulates three block benches at the corner through signoff's header and
+netlist (drawn blocks extracted): both sources with their next-stage loads, and a chain of
+the four clip modules into their weight DACs into the summing mirror, whose inputs come
+from bench sources (benches/model_chain.inc). From the chain it fits each module's floor,
+gain, lower knee, clip level and the softness of both corners at every temperature, the
+DAC bit steps, K, and the main trim's steps. The model then runs the product's trim on its
+own curves, and the whole circuit is simulated with the model's codes.
+
+- **Knee softness.** The first fit read each corner's softness from the curve's value at
+  the knee, interpolated between sweep points 0.1 uA apart; on a synthetic module of known
+  softness (30 nA) it returned 38 nA. Fix: the softness that fits each half of the curve
+  best, tried on a 0.5 nA grid; the test recovers 30 nA within a few percent.
+- **Bench time.** Each temperature sweep starts from nothing (about 5 s at -40 C, 2.6 s at
+  85 C for the whole IP), so a second sweep for the 27 C point doubled the chain's time.
+  The chain's 27 C values are interpolated between 25 and 30 C; the sources and the whole
+  circuit are still simulated at 27 C. A nested sweep (`dc vx ... temp ...`) restarted
+  every outer step and ran for over ten minutes, so it was dropped.
+- **A refused die.** With the planted fault threshold_legs_swapped the model's trim refused
+  the die (module 2's weight came out negative) and the bench exited before printing its
+  fitted figures, so the row on them had no value. The bench now prints the fitted
+  figures and leaves out only those of the trimmed output (their rows then fail).
+- **Agreement.** At tt the model reads 0.15 to 0.24 % below the transistors over the whole
+  range, an offset rather than a shape. Five corners (make records): 0.24 % (tt), 0.46 %
+  (ss_cold), 0.05 % (ff_hot), 0.21 % (sf), 0.53 % (fs), against the row's 1 %.
 
 ## Output noise
 
