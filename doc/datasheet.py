@@ -222,7 +222,8 @@ def build() -> str:
     freq = np.array([number(r["freq_hz"]) for r in noise_rows])
     dens = np.array([number(r["density_a_per_rthz"]) for r in noise_rows])
     n1k = measure.density_at(freq, dens, 1e3)
-    total_area = sum(number(a["area_um2"]) for a in areas)
+    used = {"ltc_source": 1, "htc_source": 1, "clip_module": 4, "weight_dac": 4}
+    total_area = sum(used[a["block"]] * number(a["area_um2"]) for a in areas)
     w("## Key parameters")
     w("")
     w(f"Extracted core, five corners, from {ci_run}, unless marked.")
@@ -242,7 +243,7 @@ def build() -> str:
         ["Main trim step", fmt(min(step_min.values())), "", fmt(max(step_max.values())), "%"],
         ["Supply current, tt, 27 C, 1.2 V", "", fmt(idd), "", "uA"],
         ["Output noise at 1 kHz, tt, 27 C (.noise)", "", fmt(n1k * 1e12), "", "pA/sqrt(Hz)"],
-        ["Area of the drawn core (one of each block)", "", fmt(total_area, 5), "", "um2"],
+        ["Area of the drawn blocks as used (sum_mirror not drawn)", "", fmt(total_area, 5), "", "um2"],
     ])
     w("")
 
@@ -258,7 +259,8 @@ def build() -> str:
     body = []
     for name, corners in by_row.items():
         row = spec.get(name, {})
-        mark = "extracted core" if netlist[name] == "schematic" else "extracted"
+        mark = {"schematic": "extracted core", "configured": "no simulation (a curve file)"}.get(
+            netlist[name], "extracted")
         cells = []
         for c in CORNERS:
             cells.append(fmt(worst(row, corners[c]), 4) if c in corners else "")
@@ -268,7 +270,15 @@ def build() -> str:
                      "", "", "", ""]
         body.append([name + (" (stretch)" if row.get("stretch") else ""), limit_text(row)] + cells
                     + [mark])
+    model_at = {r["corner"]: r for r in mcorners}
+    for name, column in (("model_agreement", "agree_pct"), ("model_thresholds", "threshold_err_pct"),
+                         ("model_dac_steps", "dac_step_err_pct")):
+        body.append([name, limit_text(spec[name])]
+                    + [fmt(number(model_at[c][column]), 4) if c in model_at else "" for c in CORNERS]
+                    + ["extracted core, model bench (make records)"])
     out += table(["Row", "Limit"] + list(CORNERS) + ["Netlist"], body)
+    w("")
+    w(f"The model bench's rows are from {records_run}; in CI they run at tt only.")
     w("")
 
     w(f"The trim on the schematic (every block from ip/), from {source(sch_c)}, against the "
@@ -365,6 +375,13 @@ def build() -> str:
     out += table(["Set", "Mean", "Sigma", "Mean + 3 sigma", "Worst", "Yield +-3 %",
                   "Yield +-1.5 %", "Yield +-1 %"], body)
     w("")
+    w(f"The model's dies read a mean of {fmt(stats[('model_1000', 'mean_pct')])} % against "
+      f"{fmt(stats[('transistor_samples', 'mean_pct')])} % for the transistor samples, and the "
+      f"model of the 20 sampled block benches {fmt(stats[('model_bench_samples', 'mean_pct')])} %: "
+      "the model does not see what superposition misses in the whole circuit (the trim bench's "
+      "own predicted and measured worst errors differ by up to a few tenths of a percent), so "
+      "its yields are read as an upper bound.")
+    w("")
     w("![Mismatch](plot_mismatch.png)")
     w("")
 
@@ -410,7 +427,7 @@ def build() -> str:
         ["Density at 1 kHz", fmt(n1k * 1e12), "pA/sqrt(Hz)"],
         ["Density at 100 kHz", fmt(f100k * 1e12), "pA/sqrt(Hz)"],
         ["White level (A/f + B through 10 Hz and 100 kHz)", fmt(white * 1e12), "pA/sqrt(Hz)"],
-        ["1/f corner (density at sqrt(2) times the white level)", fmt(corner_hz), "Hz"],
+        ["1/f corner (density at sqrt(2) times the white level)", fmt(corner_hz / 1e3), "kHz"],
         ["Integrated, 0.1 to 10 Hz", fmt(lf * 1e9), "nA rms"],
         ["Integrated, 10 Hz to 1 MHz", fmt(wide * 1e9), "nA rms"],
     ])

@@ -235,9 +235,9 @@ def collect(build: str, out: str, label: str) -> int:
         with open(report) as f:
             data = json.load(f)
         key = f"{block}.area_um2"
-        if key not in data:
-            raise RecordError(f"{report} has no {key}")
-        areas.append([block, float(data[key])])
+        if key not in data.get("figures", {}):
+            raise RecordError(f"{report} has no figure {key}")
+        areas.append([block, float(data["figures"][key])])
     write_csv(os.path.join(out, "areas.csv"), [f"drawn blocks' areas from signoff; {made}"],
               ["block", "area_um2"], areas)
     return 0
@@ -270,12 +270,13 @@ def write_records(runs: str, transistors: str, out: str, label: str, dies: int =
             codes = [int(need(figs, k, where)) for k in
                      ("main_code", "w1_code", "w2_code", "w3_code", "w4_code")]
             rows.append([corner, "/".join(map(str, codes)), worst, ripple, worst - ripple,
-                         need(figs, "agree_pct", where), need(figs, "tran_worst_pct", where)])
+                         need(figs, "agree_pct", where), need(figs, "tran_worst_pct", where),
+                         need(figs, "threshold_err_pct", where), need(figs, "dac_step_err_pct", where)])
     write_csv(os.path.join(out, "model_corners.csv"),
               [f"model bench at each corner and res crossing, drawn blocks extracted; {made}",
                "quantisation_pct = model_worst_pct - ripple_pct (rounded codes minus continuous)"],
               ["corner", "codes", "model_worst_pct", "ripple_pct", "quantisation_pct",
-               "agree_pct", "tran_worst_pct"], rows)
+               "agree_pct", "tran_worst_pct", "threshold_err_pct", "dac_step_err_pct"], rows)
 
     # mismatch: dies by the model from the sampled block benches, against the transistors
     nominal = Params.load(os.path.join(run_folder(os.path.join(runs, "model_corners"), "model", "tt"),

@@ -88,7 +88,8 @@ def die(k=4.0):
 def _fake_runs(root, transistors, samples=3):
     """A run tree as make records leaves it, from hand-set parameters."""
     codes = "main_code = 31\nw1_code = 16\nw2_code = 13\nw3_code = 6\nw4_code = 0\n"
-    model_figs = codes + "model_worst_pct = 0.32\nripple_pct = 0.2\nagree_pct = 0.24\ntran_worst_pct = 0.57\n"
+    model_figs = codes + ("model_worst_pct = 0.32\nripple_pct = 0.2\nagree_pct = 0.24\n"
+                          "tran_worst_pct = 0.57\nthreshold_err_pct = 0.02\ndac_step_err_pct = 0.06\n")
     lin_figs = ("main_inl_lsb = 0.03\nmain_dnl_lsb = 0.06\ndac_inl_lsb = 0.0002\n"
                 "dac_dnl_lsb = 0.0003\nmain_check_lsb = 0.01\ndac_check_lsb = 0.001\n")
     rng = np.random.default_rng(3)
@@ -126,7 +127,7 @@ def test_model_records_from_a_run_tree(tmp_path):
                  "linearity", "linearity_mismatch", "linearity_tt", "supply_tt"):
         assert (out / f"{name}.csv").is_file()
     corners = (out / "model_corners.csv").read_text().splitlines()
-    assert corners[3].startswith("tt,31/16/13/6/0,0.32,0.2,0.12,0.24,0.57")
+    assert corners[3] == "tt,31/16/13/6/0,0.32,0.2,0.12,0.24,0.57,0.02,0.06"
     summary = (out / "mismatch_summary.csv").read_text()
     assert "transistor_samples,mean_pct,0.7" in summary
 

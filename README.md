@@ -98,7 +98,7 @@ Corner figures are least / tt / greatest over the five.
 | startup_not_zero | >= 10 uA | | | | 18.7 uA | 15.6 / 22.9 uA | plain5 |
 | main_trim_span_down / _up | >= 30 % | | | | 35.2 / 34.2 % | 35.1 / 34.1 % least | plain5 |
 | main_trim_step_min / _max | 0.7..1.3 % | | | | 1.09 / 1.11 % | 1.05 / 1.12 % | plain5 |
-| model_agreement | 1 % | not built | | | | | |
+| model_agreement: model against transistors, model's codes | 1 % | | | | 0.24 % | 0.05 / 0.24 / 0.53 % | CI, records |
 
 Own rows (signoff/lietrim.toml), extracted, plain5:
 
@@ -110,6 +110,8 @@ Own rows (signoff/lietrim.toml), extracted, plain5:
 | startup_leg_leak_ltc / _htc, ff_hot, 85 and 125 C | 1 nA | | 0.13 / 0.37 nA at 125 C |
 | code_pin_leak, every bit on, ff_hot, 85 and 125 C | 5 nA | | 4.73 nA at 125 C (3.88 at 85 C) |
 | trim_cold_end_w3 / _main (a synthetic die) | 7 / 28 | 7 / 28 | |
+| model_thresholds: fitted it_n/(n*il_n) off 1 | 2 % | 0.020 % | 0.012 / 0.029 % (records) |
+| model_dac_steps: fitted DAC bit steps off 2^j/32 | 2 % | 0.063 % | 0.054 / 0.086 % (records) |
 
 Trim codes (main/w1/w2/w3/w4), extracted (ext5): tt 30/18/12/7/0, ss_cold 44/22/17/11/0,
 ff_hot 16/14/8/0/0, sf 30/16/14/8/0, fs 31/17/12/5/0. Module 4 is code 0 everywhere: r stays
@@ -133,20 +135,55 @@ The same on the schematic (cross): 0.27 % and 0.41 %. The line row misses there 
 res bcs (1.33 % at 85 C), and the high-TC start-up leg passes 1.03 nA at ff with res wcs and
 125 C; both are listed in signoff/pending. Every other row met at the four crossings.
 
+## Model and long records
+
+The error model (lietrim/model.py) writes the output as I_out = K [main(c) u + sum_n w_n
+f_n], with every parameter fitted at the same corner from block benches that the model
+bench (lietrim/modelbench.py) simulates: both sources with their next-stage loads, and a
+chain of the four clip modules into their DACs into the summing mirror. The model trims
+its own curves with the product's trim, and the whole circuit is then simulated with the
+model's codes; the row model_agreement holds the two within 1 % of 20 uA at tt in CI.
+doc/datasheet.md gives the records below in full.
+
+Records (`make records` of 2026-12-25 at commit 3aa51e7, drawn blocks extracted; its
+commands were run in three lanes at once):
+
+| Record | Figure |
+|---|---|
+| model against transistors, five corners | 0.05 to 0.53 % of 20 uA (0.24 % at tt); res crossings 0.24 and 0.39 % |
+| model against transistors, tt, 1.08 to 1.32 V with the 1.2 V codes | 0.22 to 0.27 % |
+| residual, five corners: segment ripple / DAC quantisation | 0.16 to 0.27 % / 0.06 to 0.19 % |
+| mismatch, 1000 dies by the model at tt, re-trimmed | mean 0.49 %, sigma 0.21 %, mean + 3 sigma 1.11 %, worst 3.28 % (one die); yield 99.9 / 99.6 / 96.6 % at +-3 / +-1.5 / +-1 % |
+| the same, 20 transistor samples (CI run of 2026-12-25) | mean 0.62 %, sigma 0.29 %, worst 1.70 % |
+| DAC linearity with mismatch, 27 C | main INL 0.24, DNL 0.37 LSB; weights INL 0.12, DNL 0.18 LSB at worst |
+
+The model's dies draw each block's parameters from a Gaussian with the mean and covariance
+of the block benches at 20 mismatch seeds. Their mean error sits below the transistor
+samples' because the model is exact superposition and the circuit is not quite, so its
+yields are optimistic.
+
+The output noise comes from `make noise` (ngspice .noise at the trimmed operating point, tt,
+27 C, extracted): 926 pA/sqrt(Hz) at 10 Hz, 95.7 at 1 kHz and 24.4 at 100 kHz, a 1/f
+corner near 20 kHz, and 6.28 nA rms from 0.1 to 10 Hz (doc/design-notes.md, output noise).
+
 Open items, each with its figure and reason, are listed in signoff/pending, which CI
-prints: the model and its row, the datasheet and the model fault, the two blocks that
-depart from the structures the specification names (out of reach by recorded attempts,
-doc/design-notes.md), and the cases listed at the crossings and in the mismatch run.
+prints: the two blocks that depart from the structures the specification names (out of
+reach by recorded attempts, doc/design-notes.md), and the cases listed at the crossings
+and in the mismatch run.
 
 ## Commands
 
     make run     # the main job: set-up, layouts, block curves, trim and sweeps at typical
     make test    # set-up, pytest, the own rule script, then signoff run, whole, on each configuration in signoff/
 
-`make sim BENCH=line CORNER=ss_cold` runs one bench at one corner, `make crossings` the
-runs outside CI (every block's shortest bench and the trim at the crossings, and the trim
-on the schematic), `make png` the layout pictures in doc/. CI is `.ci/run`, which installs
-what the project uses and runs `make test`.
+`make sim BENCH=line CORNER=ss_cold` runs one bench at one corner. The records outside CI
+are make targets: `make crossings` (every block's shortest bench and the trim at the
+crossings, and the trim on the schematic), `make records` (the model at the corners and res
+crossings, 20 sampled block benches and the 1000-die record, linearity, the supply sweep,
+the trim on the schematic, into doc/records/), `make noise`, and `make collect` and `make
+datasheet`, which copy a `make test` run's rows into doc/records/ and write
+doc/datasheet.md with its plots (doc/datasheet.py). `make png` draws the layout pictures.
+CI is `.ci/run`, which installs what the project uses and runs `make test`.
 
 The project needs `signoff`, its sign-off tool (`signoff help`), besides ngspice with
 libngspice, KLayout and the ihp-sg13g2 kit in $PDK_ROOT. Only SIGNOFF PASS is signed off;
@@ -163,7 +200,12 @@ while items stand in signoff/pending the verdict of signoff/lietrim.toml is SIGN
 - benches/: plain ngspice decks, one a bench; benches/blocks/: block benches used while
   sizing.
 - lietrim/: the trim procedure (trim.py), block curves (curves.py), measurements
-  (measure.py), the trim bench (trimbench.py) and its libngspice driver (sim.py).
+  (measure.py), the trim bench (trimbench.py) and its libngspice driver (sim.py), the error
+  model (model.py) and its bench (modelbench.py), the long records (records.py) and the
+  noise bench (noisebench.py).
+- records/: the configurations of `make records` and `make noise`; doc/records/: their
+  results and a `make test` run's rows, each file naming the run and the script that wrote
+  it; doc/datasheet.md is written from them by doc/datasheet.py.
 - signoff/: lietrim.toml (kind models: every row, the drawn blocks' layout keys, the
   planted circuit faults), one configuration of kind analog a drawn block (the layout
   fault in ltc_source.toml), the locked lietrim.limits.toml and corners.limits.toml, and
