@@ -11,7 +11,7 @@ import numpy as np
 from lietrim import model
 from lietrim.curves import CurveError, N_MAIN_BITS, N_MODULES, N_WEIGHT_BITS
 from lietrim.model import I_BENCH, ModelError, Params
-from lietrim.sim import Ngspice, SimError
+from lietrim.sim import Ngspice, SimError, signoff_paths
 from lietrim.trim import TrimError, trim
 from lietrim.trimbench import (Bench, GRID, ROOT, TARGET, T_ROOM, dc_sweep, netlist,
                                temperature_sweep)
@@ -288,15 +288,11 @@ def main(argv: list[str] | None = None) -> int:
     if 1.2 not in supplies:
         print("modelbench: the trim runs at 1.2 V, so --supplies must hold 1.2", file=sys.stderr)
         return 2
-    try:
-        header = os.environ["SIGNOFF_HEADER"]
-        cells = os.environ["SIGNOFF_NETLIST"]
-        workdir = os.environ["SIGNOFF_DIR"]
-    except KeyError as exc:
-        print(f"modelbench: {exc.args[0]} is not set (run it through signoff)", file=sys.stderr)
+    paths = signoff_paths("modelbench")
+    if paths is None:
         return 2
     try:
-        return run(header, cells, workdir, supplies, args.blocks_only, args.check_codes)
+        return run(*paths, supplies, args.blocks_only, args.check_codes)
     except (SimError, CurveError, ModelError, ValueError) as exc:
         print(f"modelbench failed: {exc}", file=sys.stderr)
         return 1

@@ -12,7 +12,7 @@ import numpy as np
 
 from lietrim import measure, trimbench
 from lietrim.curves import CurveError
-from lietrim.sim import Ngspice, SimError
+from lietrim.sim import Ngspice, SimError, signoff_paths
 from lietrim.trim import TrimError, trim
 
 SUPPLY = 1.2
@@ -305,15 +305,11 @@ def run(header: str, cells: str, workdir: str) -> int:
 
 
 def main() -> int:
-    try:
-        header = os.environ["SIGNOFF_HEADER"]
-        cells = os.environ["SIGNOFF_NETLIST"]
-        workdir = os.environ["SIGNOFF_DIR"]
-    except KeyError as exc:
-        print(f"noisebench: {exc.args[0]} is not set (run it through signoff)", file=sys.stderr)
+    paths = signoff_paths("noisebench")
+    if paths is None:
         return 2
     try:
-        return run(header, cells, workdir)
+        return run(*paths)
     except (SimError, TrimError, CurveError, ValueError, OSError) as exc:
         print(f"noisebench failed: {exc}", file=sys.stderr)
         return 1

@@ -6,6 +6,7 @@ import ctypes
 import ctypes.util
 import os
 import re
+import sys
 from typing import Iterable, Sequence
 
 import numpy as np
@@ -176,3 +177,14 @@ class Ngspice:
 def read_lines(path: str | os.PathLike) -> list[str]:
     with open(path) as f:
         return f.read().splitlines()
+
+
+def signoff_paths(prog: str) -> tuple[str, str, str] | None:
+    """A command bench's $SIGNOFF_HEADER, $SIGNOFF_NETLIST and $SIGNOFF_DIR; None, with the
+    reason on stderr, when one is not set."""
+    try:
+        return (os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"],
+                os.environ["SIGNOFF_DIR"])
+    except KeyError as exc:
+        print(f"{prog}: {exc.args[0]} is not set (run it through signoff)", file=sys.stderr)
+        return None

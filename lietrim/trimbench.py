@@ -9,7 +9,7 @@ import numpy as np
 
 from lietrim import measure
 from lietrim.curves import Curves, CurveError, N_MAIN_BITS, N_MODULES, N_WEIGHT_BITS
-from lietrim.sim import Ngspice, SimError
+from lietrim.sim import Ngspice, SimError, signoff_paths
 from lietrim.trim import TrimError, trim
 
 TARGET = 20e-6
@@ -179,15 +179,11 @@ def run(header: str, cells: str, workdir: str) -> int:
 
 
 def main() -> int:
-    try:
-        header = os.environ["SIGNOFF_HEADER"]
-        cells = os.environ["SIGNOFF_NETLIST"]
-        workdir = os.environ["SIGNOFF_DIR"]
-    except KeyError as exc:
-        print(f"trimbench: {exc.args[0]} is not set (run it through signoff)", file=sys.stderr)
+    paths = signoff_paths("trimbench")
+    if paths is None:
         return 2
     try:
-        return run(header, cells, workdir)
+        return run(*paths)
     except (SimError, TrimError, CurveError, ValueError) as exc:
         print(f"trimbench failed: {exc}", file=sys.stderr)
         return 1

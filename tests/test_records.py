@@ -143,3 +143,10 @@ def test_model_records_fail_on_a_missing_run(tmp_path):
         "main_code = 31\n")
     with pytest.raises(RecordError, match="no figure"):
         records.write_records(str(tmp_path / "runs2"), str(tmp_path / "tran2"), str(out), "t", dies=20)
+
+
+def test_collect_and_schematic_fail_on_a_missing_run(tmp_path):
+    with pytest.raises(RecordError, match="values.csv"):
+        records.collect(str(tmp_path), str(tmp_path / "out"), "test")
+    with pytest.raises(RecordError, match="no run folder"):
+        records.schematic(str(tmp_path), str(tmp_path / "out"), "test")
