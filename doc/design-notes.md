@@ -100,6 +100,49 @@ from the project's root on 2026-12-25.
   sum_mirror its output moves 0.1 % over the range). The modules absorb it (w1 14 to 22 of
   31), and the trimmed rows hold with margin, so the drawn core was not changed.
 
+### Line at ss with res bcs
+
+At the crossing of ss transistors with res bcs the line row misses: 0.84, 1.17 and 1.33 % at
+-40, 27 and 85 C extracted, and 0.85, 1.20 and 1.36 % on the schematic (`signoff sim
+crossings/lietrim.toml line --corner ss_resbcs --samples 0`, with and without `--schematic`,
+2026-12-25). Operating points of the whole IP at 1.08 and 1.32 V with the line bench's codes
+(schematic, 85 C, analysis decks outside the project) show two causes.
+
+- **MN2C in triode at 1.08 V.** With ss PMOS and the larger u of res bcs the PMOS diode needs
+  0.62 V, so pg sits at 0.46 V, while nc, set by the strong-inversion diode MNC, rises to
+  0.615 V when hot. That leaves x at 0.40 V and the K device's cascode MN2C with 60 mV of
+  V_DS (V_DSAT 0.13 V). x then moves 16 mV over the supply range and u moves 0.60 % (0.30 %
+  at tt). ilm adds the movement of its own cascode node xm (9 mV) and moves 1.07 %. At 85 C
+  and 1.08 V MN2C has only 10 to 52 mV of margin at the five corners, and this crossing
+  pushes it past the edge.
+- **Module 1 at 1.08 V.** At 85 C module 1 is not clipped, and its it pin sits at
+  VDD - V_SG(MP1), only 0.25 V at 1.08 V. The ih copy's upper device MN2B is then in triode
+  (16 mV of V_DS) and MP2 sits at its V_DSAT, so f1 rises 9.1 % from 1.08 to 1.32 V, which is
+  0.33 % of the output through w1 = 8.
+
+Three attempts were measured with the schematic command above (runs of 2026-12-25 in a copy
+of the project):
+
+| Attempt | Change in ip/ltc_source.spice | Line at -40 / 27 / 85 C |
+|---|---|---|
+| S1 | MNC 0.6u/10u to 1u/10u, so nc is about 0.1 V lower | 0.86 / 1.04 / 1.19 % |
+| S2 | S1, and MNMC 5u/2u to 5u/8u for more cascode gain on ilm | 0.78 / 0.95 / 1.08 % |
+| S3 | S2, and MN2C 5u/4u to 5u/8u for more cascode gain on x | 0.75 / 0.90 / 1.05 % |
+
+S1 puts MN2C back in saturation (15 mV of margin at 85 C) and brings the change of u down to
+0.36 %, but it takes 43 mV of margin from MN2 at ff with res wcs and -40 C (51 mV left).
+After S3 ilm moves 0.60 %, less than at tt (0.68 % at 85 C), and module 1 becomes the larger
+part: f1 now rises 11 % and gives 0.46 % of the output, because the it leg no longer rises
+with the supply and so cancels less of the ih copy's rise. No other rows were run for S1 to
+S3, since none met the line row.
+
+The miss is out of reach with a small change to ltc_source. In the operating-point sweeps,
+wider and longer cascodes (MNC 1.3u/10u, MNMC 10u/16u and MN2C 10u/8u, four times MN2C's gate
+area and a new device row in the layout) reach 0.97 % at 85 C on the schematic, which is no
+real margin. The best recorded figure is S3 with 1.05 % at 85 C (schematic), and
+ip/ltc_source.spice was left unchanged. The remaining share comes from clip_module's ih copy
+and g copy at 1.08 V.
+
 ## High-TC source (ip/htc_source.spice)
 
 - **The named structure.** The block the specification names is an unbalanced mirror,
@@ -133,6 +176,46 @@ from the project's root on 2026-12-25.
   zero through the operating point and release it; without MS3 the low-TC loop stays
   below 1 nA at -40 C and 27 C (tests/faults/ltc_start_leg_removed.patch), and the high-TC
   loop with its kick on the wrong node stays at zero at -40 C.
+
+### Kick leakage at ff with res wcs
+
+With ff transistors, res wcs, 1.2 V and 125 C the kick device MS3 passed 1.03 nA once the loop
+ran (extracted) and 1.01 nA on the schematic, against the 1 nA of row startup_leg_leak_htc
+(`signoff sim crossings/lietrim.toml leak --corner ff_reswcs --samples 0`, with and without
+`--schematic`, 2026-12-25). res wcs lowers the loop current, so x, the V_GS of MN1, is only
+0.107 V, and d, one follower V_GS above it, only 0.133 V. MS2 (2u/0.5u) with its gate on d
+then sinks the 0.26 uA of the pull-up MS1 only with st at 21 mV, and MS3 sees a V_GS of
+-86 mV against -125 mV at ff_hot and 125 C (operating points, schematic).
+
+Fix: MS2 is 4u/0.5u. st falls to 8 mV, and the kick passes 0.74 nA on the schematic and
+0.75 nA extracted (the same command, after `make layout`; `signoff run
+signoff/htc_source.toml` passes DRC and LVS, and htc_zero_settle there is 0.33 to 1.06 us,
+extracted). A wider MS2 gains little: at 8u st is 3 mV and the kick still passes 0.66 nA,
+because the rest is set by x itself.
+
+The other rows were rerun on the schematic with the fix: trim at tt and ss_cold, with the
+mismatch samples at both, and rt, line, compliance, ltc_zero, htc_zero, startup and leak at
+the five corners and the four crossings. Every row is met. The trim figures at tt and
+ss_cold equal the schematic figures in the README to the digits given there, and the worst
+mismatch sample is 1.37 % at tt and 1.85 % at ss_cold. Against the same benches run without
+the fix, the leak row at ff_hot and 125 C falls from 0.36 to 0.31 nA and the line row at sf
+and -40 C from 0.73 to 0.70 %. htc_zero changes most, for the reason below.
+
+- **A second state of the high-TC loop (open).** Released from zero with the supply already
+  up (bench htc_zero), the loop can settle with st high and MS3 carrying the loop current in
+  place of the follower MN2. MN1 then holds d at 30 to 60 mV, so MS2 stays off and st stays
+  high. The state is stable and its current is wrong, for example 1.76 uA at tt and 85 C
+  where the operating point gives 1.44 uA, and 2.31 uA at ff with res wcs and 27 C where it
+  gives 1.50 uA (schematic). Before the fix it showed at 11 of the 27 corner and temperature
+  points of htc_zero, and with MS2 at 4u at 6 (ff_hot at -40 and 27 C, fs at 27 C, ff with
+  res wcs at -40 and 27 C, ss_cold_hiv at 85 C), as the bench's deck rerun outside the
+  project to read st shows. This is why htc_zero_not_zero at ff with res wcs and 85 C fell
+  from 1.79 to 0.92 uA, the proper value there. The rows htc_zero_settle and
+  htc_zero_not_zero read only the current, so they pass in this state.
+  Start-up of the whole IP from a supply ramp (bench startup) ends within 0.24 % of the
+  operating point at all 27 points. MS2 at 16u still leaves the state at -40 C at ff_hot and
+  at ff with res wcs (same decks), so it needs a change to the start-up circuit and was not
+  mended here.
 
 ## Clipping module (ip/clip_module.spice)
 
