@@ -76,6 +76,8 @@ kit's corner models, from the project's root on 2026-12-25. Runs:
   blocks extracted).
 - **cross**: the commands of `make crossings`, run one by one (extracted; schematic where
   it says so).
+- **records**: `make records` at commit 3aa51e7, its commands in three lanes at once
+  (extracted); **noise**: `make noise` (extracted). Both are outside CI.
 
 Corners: tt; ss_cold (ss, 1.08 V, -40 C, res wcs); ff_hot (ff, 1.32 V, 85 C, res bcs); sf;
 fs. The trim bench sweeps its own temperatures and supplies, so only the process and res
@@ -98,7 +100,7 @@ Corner figures are least / tt / greatest over the five.
 | startup_not_zero | >= 10 uA | | | | 18.7 uA | 15.6 / 22.9 uA | plain5 |
 | main_trim_span_down / _up | >= 30 % | | | | 35.2 / 34.2 % | 35.1 / 34.1 % least | plain5 |
 | main_trim_step_min / _max | 0.7..1.3 % | | | | 1.09 / 1.11 % | 1.05 / 1.12 % | plain5 |
-| model_agreement: model against transistors, model's codes | 1 % | | | | 0.24 % | 0.05 / 0.24 / 0.53 % | CI, records |
+| model_agreement: model against transistors, model's codes | 1 % | | | | 0.24 % | 0.05 / 0.24 / 0.53 % | records |
 
 Own rows (signoff/lietrim.toml), extracted, plain5:
 
@@ -132,8 +134,11 @@ At the crossings (cross, extracted): ss with res bcs trims to 13/16/11/7/0 with 
 of 0.32 % and tempco 0.19 / 2.14 / 0.89 % at 1.2 / 1.08 / 1.32 V; ff with res wcs to
 47/22/11/0/0, worst 0.90 % (its superposition error is 0.24 %), tempco 0.64 / 1.00 / 0.94 %.
 The same on the schematic (cross): 0.27 % and 0.41 %. The line row misses there at ss with
-res bcs (1.33 % at 85 C), and the high-TC start-up leg passes 1.03 nA at ff with res wcs and
-125 C; both are listed in signoff/pending. Every other row met at the four crossings.
+res bcs (1.33 % at 85 C), listed in signoff/pending with three recorded attempts. The
+high-TC kick device passed 1.03 nA at ff with res wcs and 125 C; with the start-up
+pull-down MS2 widened to 4u it passes 0.75 nA (extracted). Every other row met at the four
+crossings. The runs ext5, sch5, plain5 and cross predate that change, which sits in the
+start-up leg only; the CI figures in doc/datasheet.md come after it.
 
 ## Model and long records
 
