@@ -110,7 +110,10 @@ README.md, "Results".
    * - V7
      - the high-TC loop starts from the ramp's coupling, so its start-up leg is unproven
      - high
-     - benches ltc_zero and htc_zero release each loop from its zero-current state
+     - benches ltc_zero and htc_zero release each loop from its zero-current state; the
+       high-TC loop released so can also settle with its kick device carrying the current
+       (11 of 27 points), which those rows do not see: open, signoff/pending
+       htc_zero_second_state
      - rows ltc_zero_settle, _not_zero, htc_zero_settle, _not_zero at -40, 27, 85 C;
        faults ltc_start_leg_removed and htc_kick_on_wrong_node
    * - V8

@@ -12,7 +12,7 @@ XMN5  pch x   VSS VSS sg13_lv_nmos w=3u l=4u m=1 as=0.9p ad=0.9p ps=6.6u pd=6.6u
 XMPCH pch pch VDD VDD sg13_lv_pmos w=1u l=10u m=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u    ; W/L = 0.1: pch about VDD - 0.8 V
 * ---- start-up, st high while d is low
 XMS1  st  VSS VDD VDD sg13_lv_pmos w=0.15u l=20u m=1 as=0.05p ad=0.05p ps=0.9u pd=0.9u ; weak pull-up, tens of nA
-XMS2  st  d   VSS VSS sg13_lv_nmos w=4u l=0.5u m=1 as=1.2p ad=1.2p ps=8.6u pd=8.6u     ; d up: pulls st to VSS; 4u keeps st near VSS with d only 0.13 V up (ff, res wcs, 125 C), so MS3 stays shut
+XMS2  st  d   VSS VSS sg13_lv_nmos w=2u l=0.5u m=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u     ; d up: pulls st to VSS
 XMS3  pb  st  x   VSS sg13_lv_nmos w=0.3u l=2u m=1 as=0.1p ad=0.1p ps=1.2u pd=1.2u     ; kick: pb down; Vgs = -x once running
 * ---- output legs, 2 units each, cascoded
 XMH1  h1  pb  VDD VDD sg13_lv_pmos w=8u l=8u m=2 as=2.4p ad=2.4p ps=16.6u pd=16.6u   ; ih1 = 2 units

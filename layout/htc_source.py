@@ -81,7 +81,7 @@ P3_RIGHT = dev.act.right
 
 # ---- NMOS row with start-up
 N_ROW = [("3u", "4u", "x", "d", "VSS"), ("3u", "4u", "x", "pch", "VSS"),
-         ("0.3u", "2u", "st", "pb", "x"), ("4u", "0.5u", "d", "st", "VSS")]
+         ("0.3u", "2u", "st", "pb", "x"), ("2u", "0.5u", "d", "st", "VSS")]
 x = 67.0
 pads = {}
 for w, l, gate, drain_net, source_net in N_ROW:

@@ -134,11 +134,9 @@ At the crossings (cross, extracted): ss with res bcs trims to 13/16/11/7/0 with 
 of 0.32 % and tempco 0.19 / 2.14 / 0.89 % at 1.2 / 1.08 / 1.32 V; ff with res wcs to
 47/22/11/0/0, worst 0.90 % (its superposition error is 0.24 %), tempco 0.64 / 1.00 / 0.94 %.
 The same on the schematic (cross): 0.27 % and 0.41 %. The line row misses there at ss with
-res bcs (1.33 % at 85 C), listed in signoff/pending with three recorded attempts. The
-high-TC kick device passed 1.03 nA at ff with res wcs and 125 C; with the start-up
-pull-down MS2 widened to 4u it passes 0.75 nA (extracted). Every other row met at the four
-crossings. The runs ext5, sch5, plain5 and cross predate that change, which sits in the
-start-up leg only; the CI figures in doc/datasheet.md come after it.
+res bcs (1.33 % at 85 C), listed in signoff/pending with three recorded attempts, and
+the high-TC start-up leg passes 1.03 nA at ff with res wcs and 125 C, listed with one
+attempt. Every other row met at the four crossings.
 
 ## Model and long records
 

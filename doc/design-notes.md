@@ -198,30 +198,31 @@ ran (extracted) and 1.01 nA on the schematic, against the 1 nA of row startup_le
 then sinks the 0.26 uA of the pull-up MS1 only with st at 21 mV, and MS3 sees a V_GS of
 -86 mV against -125 mV at ff_hot and 125 C (operating points, schematic).
 
-Fix: MS2 is 4u/0.5u. st falls to 8 mV, and the kick passes 0.74 nA on the schematic and
+Attempt: MS2 at 4u/0.5u. st falls to 8 mV, and the kick passes 0.74 nA on the schematic and
 0.75 nA extracted (the same command, after `make layout`; `signoff run
 signoff/htc_source.toml` passes DRC and LVS, and htc_zero_settle there is 0.33 to 1.06 us,
 extracted). A wider MS2 gains little: at 8u st is 3 mV and the kick still passes 0.66 nA,
-because the rest is set by x itself.
-
-The other rows were rerun on the schematic with the fix: trim at tt and ss_cold, with the
-mismatch samples at both, and rt, line, compliance, ltc_zero, htc_zero, startup and leak at
-the five corners and the four crossings. Every row is met. The trim figures at tt and
-ss_cold equal the schematic figures in the README to the digits given there, and the worst
-mismatch sample is 1.37 % at tt and 1.85 % at ss_cold. Against the same benches run without
-the fix, the leak row at ff_hot and 125 C falls from 0.36 to 0.31 nA and the line row at sf
-and -40 C from 0.73 to 0.70 %. htc_zero changes most, for the reason below.
+because the rest is set by x itself. The other rows were rerun on the schematic with it
+(trim at tt and ss_cold with their mismatch samples; rt, line, compliance, ltc_zero,
+htc_zero, startup and leak at the five corners and the four crossings) and every row was
+met. In the clean-clone CI run of 2026-12-25 at commit 523b236, though, the whole IP's
+operating point needed ngspice's transient fall-back again: once in main_dac at fs (code
+63) and twelve times in the trim sweeps of mismatch sample 6, and the run took 279 CPU-min
+against 181 for the CI run at 6ece3e6 (MS2 at 2u, no model bench; that bench and its fault
+add about 7 CPU-min), most of it in the trim's mismatch samples (162 against 108 min), so
+that CI would not fit a 2-core machine's 120 minutes. MS2 is back at 2u/0.5u and the leakage case stays listed; a fix must keep the
+operating point converging without the fall-back (Design review of the Lietrim plan, V8).
 
 - **A second state of the high-TC loop (open).** Released from zero with the supply already
   up (bench htc_zero), the loop can settle with st high and MS3 carrying the loop current in
   place of the follower MN2. MN1 then holds d at 30 to 60 mV, so MS2 stays off and st stays
   high. The state is stable and its current is wrong, for example 1.76 uA at tt and 85 C
   where the operating point gives 1.44 uA, and 2.31 uA at ff with res wcs and 27 C where it
-  gives 1.50 uA (schematic). Before the fix it showed at 11 of the 27 corner and temperature
-  points of htc_zero, and with MS2 at 4u at 6 (ff_hot at -40 and 27 C, fs at 27 C, ff with
-  res wcs at -40 and 27 C, ss_cold_hiv at 85 C), as the bench's deck rerun outside the
-  project to read st shows. This is why htc_zero_not_zero at ff with res wcs and 85 C fell
-  from 1.79 to 0.92 uA, the proper value there. The rows htc_zero_settle and
+  gives 1.50 uA (schematic). It shows at 11 of the 27 corner and temperature points of
+  htc_zero with MS2 at 2u, the built size, and with MS2 at 4u at 6 (ff_hot at -40 and 27 C, fs at
+  27 C, ff with res wcs at -40 and 27 C, ss_cold_hiv at 85 C), as the bench's deck rerun
+  outside the project to read st shows. With MS2 at 4u htc_zero_not_zero at ff with res wcs
+  and 85 C fell from 1.79 to 0.92 uA, the proper value there. The rows htc_zero_settle and
   htc_zero_not_zero read only the current, so they pass in this state.
   Start-up of the whole IP from a supply ramp (bench startup) ends within 0.24 % of the
   operating point at all 27 points. MS2 at 16u still leaves the state at -40 C at ff_hot and
