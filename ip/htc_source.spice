@@ -18,9 +18,9 @@ XMS3  pb  st  x   VSS sg13_lv_nmos w=0.3u l=2u m=1 as=0.1p ad=0.1p ps=1.2u pd=1.
 XMH1  h1  pb  VDD VDD sg13_lv_pmos w=8u l=8u m=2 as=2.4p ad=2.4p ps=16.6u pd=16.6u   ; ih1 = 2 units
 XMH1C ih1 pch h1  VDD sg13_lv_pmos w=8u l=2u m=2 as=2.4p ad=2.4p ps=16.6u pd=16.6u   ; cascode: ih1's pin moves with the module
 XMH2  h2  pb  VDD VDD sg13_lv_pmos w=8u l=8u m=2 as=2.4p ad=2.4p ps=16.6u pd=16.6u   ; ih2
-XMH2C ih2 pch h2  VDD sg13_lv_pmos w=8u l=2u m=2 as=2.4p ad=2.4p ps=16.6u pd=16.6u
+XMH2C ih2 pch h2  VDD sg13_lv_pmos w=8u l=2u m=2 as=2.4p ad=2.4p ps=16.6u pd=16.6u   ; cascode, as XMH1C
 XMH3  h3  pb  VDD VDD sg13_lv_pmos w=8u l=8u m=2 as=2.4p ad=2.4p ps=16.6u pd=16.6u   ; ih3
-XMH3C ih3 pch h3  VDD sg13_lv_pmos w=8u l=2u m=2 as=2.4p ad=2.4p ps=16.6u pd=16.6u
+XMH3C ih3 pch h3  VDD sg13_lv_pmos w=8u l=2u m=2 as=2.4p ad=2.4p ps=16.6u pd=16.6u   ; cascode, as XMH1C
 XMH4  h4  pb  VDD VDD sg13_lv_pmos w=8u l=8u m=2 as=2.4p ad=2.4p ps=16.6u pd=16.6u   ; ih4
-XMH4C ih4 pch h4  VDD sg13_lv_pmos w=8u l=2u m=2 as=2.4p ad=2.4p ps=16.6u pd=16.6u
+XMH4C ih4 pch h4  VDD sg13_lv_pmos w=8u l=2u m=2 as=2.4p ad=2.4p ps=16.6u pd=16.6u   ; cascode, as XMH1C
 .ends htc_source

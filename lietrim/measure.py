@@ -53,13 +53,17 @@ def _same_length(a: np.ndarray, b: np.ndarray, names: str) -> None:
         raise ValueError(f"{names}: unequal lengths {a.size} and {b.size}")
 
 
-def _ascending_time(t: np.ndarray) -> None:
-    if t.size < 2:
-        raise ValueError("t: at least two samples needed")
-    bad = np.flatnonzero(np.diff(t) <= 0)
+def _ascending(x: np.ndarray, name: str, what: str = "samples") -> None:
+    if x.size < 2:
+        raise ValueError(f"{name}: at least two {what} needed")
+    bad = np.flatnonzero(np.diff(x) <= 0)
     if bad.size:
         i = int(bad[0])
-        raise ValueError(f"t: not strictly ascending at index {i + 1} ({t[i]!r} then {t[i + 1]!r})")
+        raise ValueError(f"{name}: not strictly ascending at index {i + 1} ({x[i]!r} then {x[i + 1]!r})")
+
+
+def _ascending_time(t: np.ndarray) -> None:
+    _ascending(t, "t")
 
 
 # ---- figures
@@ -163,12 +167,7 @@ def _spectrum(freq, density) -> tuple[np.ndarray, np.ndarray]:
     f = _array(freq, "freq")
     d = _array(density, "density")
     _same_length(f, d, "freq and density")
-    if f.size < 2:
-        raise ValueError("freq: at least two points needed")
-    bad = np.flatnonzero(np.diff(f) <= 0)
-    if bad.size:
-        i = int(bad[0])
-        raise ValueError(f"freq: not strictly ascending at index {i + 1} ({f[i]!r} then {f[i + 1]!r})")
+    _ascending(f, "freq", "points")
     if f[0] <= 0:
         raise ValueError(f"freq: {f[0]!r} Hz is not positive")
     low = np.flatnonzero(d <= 0)
