@@ -39,8 +39,8 @@ XMPT4 it4 pg VDD VDD sg13_lv_pmos w=4u l=8u m=4 as=1.2p ad=1.2p ps=8.6u pd=8.6u 
 * corners, and MP1, held near VDD by its cascode, carries 1 to 2 % less than an il leg.
 XMPB  nm  pg  VDD VDD sg13_lv_pmos w=4u l=8u m=1 as=1.2p ad=1.2p ps=8.6u pd=8.6u  ; one unit, the ilm reference
 XMNB  nm  nm  y   VSS sg13_lv_nmos w=5u l=2u m=1 as=1.5p ad=1.5p ps=10.6u pd=10.6u  ; MNMC's twin: sets nm = y + V_GS
-XMNY  y   y   VSS VSS sg13_lv_nmos w=5u l=4u m=1 as=1.5p ad=1.5p ps=10.6u pd=10.6u  ; MNM's diode
-XMNM  xm  y   VSS VSS sg13_lv_nmos w=5u l=4u m=1 as=1.5p ad=1.5p ps=10.6u pd=10.6u  ; ilm = u
+XMNY  y   y   VSS VSS sg13_lv_nmos w=2.5u l=4u m=2 as=0.75p ad=0.75p ps=5.6u pd=5.6u ; MNM's diode, two halves about MNM's
+XMNM  xm  y   VSS VSS sg13_lv_nmos w=2.5u l=4u m=2 as=0.75p ad=0.75p ps=5.6u pd=5.6u ; ilm = u, drawn Y M M Y
 XMNMC ilm nm  xm  VSS sg13_lv_nmos w=5u l=2u m=1 as=1.5p ad=1.5p ps=10.6u pd=10.6u  ; cascode: ilm's pin follows VDD (PMOS diode above)
 * ---- power-down: pg and pc to VDD, st to VSS, so every PMOS and with it the whole loop is off
 * g, nc and nm are diode nodes and fall to VSS on their own once pg is at VDD. An NMOS clamp

@@ -5,23 +5,25 @@ import sys
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from primitives import (L, Mos, channel, finish, gate_line, gate_pad, pcell, pya, rect,  # noqa: E402
                         stack, start, strip_end, stub)
+import centroid  # noqa: E402
 
 top = start("ltc_source")
 
-RISERS = ["VDD", "VSS", "g", "pg", "nc", "pc", "pcx", "xm", "st"]
+RISERS = ["VDD", "VSS", "g", "pg", "nc", "pc", "pcx", "xm", "st", "y", "nm", "pd"]
 riser_x = {net: 0.6 + 0.6 * i for i, net in enumerate(RISERS)}
 riser_y = {net: [] for net in RISERS}
-PORTS = ["ilm", "il1", "il2", "il3", "il4", "it1", "it2", "it3", "it4"]
+PORTS = ["ilm", "il1", "il2", "il3", "il4", "it1", "it2", "it3", "it4", "pd", "pdb"]
 EDGE = 0.0
 
 channel("D", -0.9, ["VSS", "s"], pitch=-0.56)
-channel("C", 6.3, ["g", "x", "VSS", "pcx", "xm"])
-channel("B", 16.9, ["g", "nc", "st", "xm", "pcx", "pg", "pc", "ilm"])
+channel("C", 6.3, ["g", "x", "VSS", "pcx", "xm", "y"])
+channel("B", 16.9, ["ilm", "pd", "g", "nc", "st", "xm", "pcx", "pg", "pc", "y", "nm"])
 channel("A", 33.5, ["VSS", "st", "pc", "g", "a", "pg", "nc",
-                    "il1", "il2", "il3", "il4", "it1", "it2", "it3", "it4"])
+                    "il1", "il2", "il3", "il4", "it1", "it2", "it3", "it4", "nm", "pd", "pdb"])
 
-# ---- K pair, MN1 (A) and MN2 (B)
-K_ROW = "DBBBABBBBBBBBBBABBBD"
+# ---- K pair, MN1 (A) and MN2 (B), with MN5 (F) at the centre
+K_ROW = "DBBBABBBBBFBBBBBABBBD"
+centroid.check("the K row", K_ROW, ["A", "B", "F"], counts={"A": 2, "B": 16, "F": 1, "D": 2})
 x = 7.5
 for i, kind in enumerate(K_ROW):
     dev = Mos("nmos", "5u", "4u", x + 5.28 * i, 5.0)
@@ -34,38 +36,49 @@ for i, kind in enumerate(K_ROW):
     elif kind == "A":
         rect("Metal1", drain.left, drain.top - 0.2, drain.right, gy + 0.17)
         stub(*strip_end(source, -1), "D", "VSS")
+    elif kind == "F":
+        stub(*strip_end(drain, +1), "C", "pcx")
+        stub(*strip_end(source, -1), "D", "VSS")
     else:
         stub(*strip_end(drain, +1), "C", "x")
         stub(*strip_end(source, -1), "D", "s")
     if i == 1:
         stub(gx, gy, "C", "g")
-gate_line(x + 2.34 + 5.28, x + 2.34 + 5.28 * 18, 5.0)
+gate_line(x + 2.34 + 5.28, x + 2.34 + 5.28 * (len(K_ROW) - 2), 5.0)
 
-# ---- cascodes, bias copies, start-up
-ROW2 = [("MNM", "5u", "4u", "g", "xm", "VSS"), ("MN5", "5u", "4u", "g", "pcx", "VSS")]
+# ---- ilm mirror (Y M M Y), cascodes, bias diodes, start-up
+ILM_ROW = "YMMY"
+centroid.check("the ilm pair", ILM_ROW, ["Y", "M"], counts={"Y": 2, "M": 2})
+ROW2 = [{"Y": ("MNY", "2.5u", "4u", "y", "y", "VSS"), "M": ("MNM", "2.5u", "4u", "y", "xm", "VSS")}[k]
+        for k in ILM_ROW]
+ROW2 += [("MNB", "5u", "2u", "nm", "nm", "y"), ("MNMC", "5u", "2u", "nm", "ilm", "xm")]
 ROW2 += [("MN2C", "5u", "4u", "nc", "pg", "x")] * 16
-ROW2 += [("MN5C", "5u", "2u", "nc", "pc", "pcx"), ("MNMC", "5u", "2u", "nc", "ilm", "xm"),
-         ("MNC", "0.6u", "10u", "nc", "nc", "VSS"), ("MS2", "2u", "0.5u", "nc", "st", "VSS"),
-         ("MS3", "0.3u", "2u", "st", "pg", "g")]
+ROW2 += [("MN5C", "5u", "2u", "nc", "pc", "pcx"), ("MNC", "0.6u", "10u", "nc", "nc", "VSS"),
+         ("MS2", "2u", "0.5u", "nc", "st", "VSS"), ("MS3", "0.3u", "2u", "st", "pg", "g"),
+         ("MNDS", "0.3u", "4u", "pd", "st", "VSS")]
 x = 10.0
 pads = {}
 for name, w, l, gate, drain_net, source_net in ROW2:
     dev = Mos("nmos", w, l, x, 15.6)
     source, drain = dev.strips
     pads.setdefault(gate, []).append(gate_pad(dev, dev.gates[0]))
-    if name == "MNC":
+    if drain_net == gate:
+        # diodes: drain straight up into their own gate line
         rect("Metal1", drain.left, drain.top - 0.2, drain.right, 16.30)
-        pads["nc"].append((drain.center().x, 0))
+        pads[gate].append((drain.center().x, 0))
     else:
         stub(*strip_end(drain, +1), "B", drain_net)
     stub(*strip_end(source, -1), "C", source_net)
     x = dev.act.right + 0.6
-for gate in ("g", "nc"):
+for gate in ("y", "nm", "nc"):
     xs = [p[0] for p in pads[gate]]
     gate_line(min(xs), max(xs), 15.6)
-stub(*pads["g"][0], "B", "g")
+stub(*pads["y"][0], "B", "y")
+stub(*pads["nm"][0], "B", "nm")
 stub(*pads["nc"][0], "B", "nc")
 stub(*pads["st"][0], "B", "st")
+stub(*pads["pd"][0], "B", "pd")
+row2_end = x
 
 # ---- substrate ties
 for y, width in ((-3.0, "104u"), (9.2, "119u")):
@@ -93,8 +106,17 @@ stub(7.0, -4.6, "D", "VSS")
 stub(8.8, -6.2, "D", "s")
 
 # ---- PMOS mirror row on pg
-P_ROW = ["D", "nc", "il1", "il3", "it3", "it4", "it2", "it4", "a", "pg", "it3",
-         "pg", "a", "it4", "it2", "it4", "it3", "il4", "il2", "it1", "D"]
+# Every group of two or more units shares the row's centre, and the single units sit next to
+# it in pairs (il1 with it1, nm with il2, il3 with il4). Half-width units would have centred
+# them too, but 2u-wide units carried 5 % more than the 4u units in simulation.
+CORE = ["it4", "it2", "it3", "it4", "a", "pg", "il3", "nm", "il1", "it3",
+        "it1", "il2", "il4", "pg", "a", "it4", "it3", "it2", "it4"]
+P_ROW = ["D", "nc"] + CORE + ["D"]
+PAIRS = {"il1": "p1", "it1": "p1", "nm": "p2", "il2": "p2", "il3": "p3", "il4": "p3"}
+centroid.check("the P row", [CORE], ["it3", "a", "pg", "it2", "it4"],
+               counts={"it3": 3, "a": 2, "pg": 2, "it2": 2, "it4": 4})
+centroid.check("the P row's single units", [[PAIRS.get(net, net) for net in CORE]],
+               ["it3", "p1", "p2", "p3"], counts={"p1": 2, "p2": 2, "p3": 2})
 TY = 23.5
 ym = TY + 4.34
 units = [Mos("pmos", "4u", "8u", 7.5 + 4.6 * i, TY, rot=90, anchor="bottom") for i in range(len(P_ROW))]
@@ -109,7 +131,7 @@ for i, (net, dev) in enumerate(zip(P_ROW, units)):
         rect("GatPoly", dev.act.right, ym - 0.3, units[i + 1].act.left, ym + 0.3)
         rect("Cont", gap - 0.08, ym - 0.08, gap + 0.08, ym + 0.08)
 rect("Metal1", units[1].act.right + 0.17, ym - 0.13, units[-2].act.left - 0.17, ym + 0.13)
-stub((units[9].act.right + units[10].act.left) / 2, ym, "A", "pg")
+stub((units[10].act.right + units[11].act.left) / 2, ym, "A", "pg")
 
 # dummies tied to VDD outside
 for dev, side in ((units[0], -1), (units[-1], +1)):
@@ -121,9 +143,11 @@ for dev, side in ((units[0], -1), (units[-1], +1)):
     for strip in dev.strips:
         rect("Metal1", outer, strip.bottom, edge - 0.1 * side, strip.top)
 
-# ---- MP1C, bias diode MPC, pull-up MS1
-MISC = [("MP1C", "4u", "2u"), ("MP1C", "4u", "2u"), ("MPC", "1u", "10u"), ("MS1", "0.15u", "20u")]
-x = 105.0
+# ---- MP1C, bias diode MPC, pull-up MS1, power-down clamps
+MISC = [("MP1C", "4u", "2u"), ("MP1C", "4u", "2u"), ("MPC", "1u", "10u"), ("MS1", "0.15u", "20u"),
+        ("MPDG", "0.3u", "2u"), ("MPDC", "0.3u", "2u")]
+x0 = units[-1].act.right + 2.0
+x = x0
 top_edge = TY + 8.68
 pc_pads = []
 for name, w, l in MISC:
@@ -140,21 +164,27 @@ for name, w, l in MISC:
         rect("Metal1", source.center().x - 0.1, TY - 0.95, source.center().x + 0.1, source.top)
         stub(gx, gy, "A", "pc")
     else:
+        clamped, gate = {"MS1": ("st", "pd"), "MPDG": ("pg", "pdb"), "MPDC": ("pc", "pdb")}[name]
         rect("Metal1", source.center().x - 0.1, TY - 0.95, source.center().x + 0.1, source.top)
-        stub(*strip_end(drain, +1), "A", "st")
-        stub(gx, gy, "A", "VSS")
+        stub(*strip_end(drain, +1), "A", clamped)
+        stub(gx, gy, "A", gate)
     x = dev.act.right + 0.6
 gate_line(min(pc_pads), max(pc_pads), top_edge)
-rect("pSD", 105.0 - 0.3, top_edge - 4.3, x - 0.3, top_edge + 0.3)
+rect("pSD", x0 - 0.3, top_edge - 4.3, x - 0.3, top_edge + 0.3)
 
 # ---- VDD bus, n-well and its ties
-rect("Metal1", riser_x["VDD"] - 0.145, TY - 1.2, 141.2, TY - 0.7)
+right = x + 1.0
+rect("Metal1", riser_x["VDD"] - 0.145, TY - 1.2, right, TY - 0.7)
 stack(riser_x["VDD"], TY - 0.95)
 riser_y["VDD"].append(TY - 0.95)
-for x in range(10, 141, 13):
+for x in range(10, int(right), 13):
     tap = pcell("ntap1", w="1u", l="1u")
     top.insert(pya.DCellInstArray(tap.cell_index(), pya.DTrans(pya.DVector(x, TY - 2.0))))
-rect("NWell", 6.5, TY - 2.5, 144.3, top_edge + 0.4)
+rect("NWell", 6.5, TY - 2.5, right + 3.1, top_edge + 0.4)
+
+# ---- substrate tie under the long second row
+tie = pcell("ptap1", w=f"{row2_end - 128.5:.2f}u", l="0.6u")
+top.insert(pya.DCellInstArray(tie.cell_index(), pya.DTrans(pya.DVector(128.5, 9.2))))
 
 
 finish(riser_x, riser_y, PORTS, EDGE)
