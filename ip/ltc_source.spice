@@ -8,7 +8,7 @@ XMP1C g   pc  a   VDD sg13_lv_pmos w=4u l=2u m=2 as=1.2p ad=1.2p ps=8.6u pd=8.6u
 XMN1  g   g   VSS VSS sg13_lv_nmos w=5u l=4u m=2 as=1.5p ad=1.5p ps=10.6u pd=10.6u  ; diode, 2 units, weak inversion (W/L = 1.25 at 1 uA)
 * ---- core branch B, u = U_T*ln(8)/R
 XMP2  pg  pg  VDD VDD sg13_lv_pmos w=4u l=8u m=2 as=1.2p ad=1.2p ps=8.6u pd=8.6u    ; diode, 2 units, sets pg for every PMOS leg
-XMN2C pg  nc  x   VSS sg13_lv_nmos w=5u l=4u m=16 as=1.5p ad=1.5p ps=10.6u pd=10.6u ; cascode: the K device's drain would follow VDD; L = 4u for its own DIBL
+XMN2C k   nc  x   VSS sg13_lv_nmos w=5u l=4u m=16 as=1.5p ad=1.5p ps=10.6u pd=10.6u ; cascode: the K device's drain would follow VDD; L = 4u for its own DIBL
 XMN2  x   g   s   VSS sg13_lv_nmos w=5u l=4u m=16 as=1.5p ad=1.5p ps=10.6u pd=10.6u ; K = 8: 16 units against MN1's 2
 * R is rsil, whose TC of +0.31 %/K nearly cancels that of U_T (+0.33 %/K at 300 K) and
 * leaves TC(u) small and positive.
@@ -45,8 +45,10 @@ XMNMC ilm nm  xm  VSS sg13_lv_nmos w=5u l=2u m=1 as=1.5p ad=1.5p ps=10.6u pd=10.
 * ---- power-down: pg and pc to VDD, st to VSS, so every PMOS and with it the whole loop is off
 * g, nc and nm are diode nodes and fall to VSS on their own once pg is at VDD. An NMOS clamp
 * on each of them leaked 2.7 to 3.3 nA at ff, 85 C in normal operation (0.3u/2u), against
-* 0.1 nA allowed.
+* 0.1 nA allowed. With pg at VDD the K leg's 16 units leaked 11.5 nA at tt, 27 C with their
+* gates at VSS, so MNDK opens that leg; it sits above the cascode, where it does not touch u.
 XMPDG pg  pdb VDD VDD sg13_lv_pmos w=0.3u l=2u m=1 as=0.1p ad=0.1p ps=1.2u pd=1.2u  ; mirror gate to VDD
 XMPDC pc  pdb VDD VDD sg13_lv_pmos w=0.3u l=2u m=1 as=0.1p ad=0.1p ps=1.2u pd=1.2u  ; cascode gate to VDD
 XMNDS st  pd  VSS VSS sg13_lv_nmos w=0.3u l=4u m=1 as=0.1p ad=0.1p ps=1.2u pd=1.2u   ; st low with MS1 off, so the kick stays off
+XMNDK pg  pdb k   VSS sg13_lv_nmos w=5u l=0.4u m=1 as=1.5p ad=1.5p ps=10.6u pd=10.6u ; short and wide: 2.7 mV off MN2C's V_DS at ss, 85 C, 1.08 V
 .ends ltc_source

@@ -9,7 +9,7 @@ import centroid  # noqa: E402
 
 top = start("ltc_source")
 
-RISERS = ["VDD", "VSS", "g", "pg", "nc", "pc", "pcx", "xm", "st", "y", "nm", "pd"]
+RISERS = ["VDD", "VSS", "g", "pg", "nc", "pc", "pcx", "xm", "st", "y", "nm", "pd", "pdb"]
 riser_x = {net: 0.6 + 0.6 * i for i, net in enumerate(RISERS)}
 riser_y = {net: [] for net in RISERS}
 PORTS = ["ilm", "il1", "il2", "il3", "il4", "it1", "it2", "it3", "it4", "pd", "pdb"]
@@ -17,7 +17,7 @@ EDGE = 0.0
 
 channel("D", -0.9, ["VSS", "s"], pitch=-0.56)
 channel("C", 6.3, ["g", "x", "VSS", "pcx", "xm", "y"])
-channel("B", 16.9, ["ilm", "pd", "g", "nc", "st", "xm", "pcx", "pg", "pc", "y", "nm"])
+channel("B", 16.9, ["ilm", "pd", "g", "nc", "st", "xm", "pcx", "pg", "pc", "y", "nm", "k", "pdb"])
 channel("A", 33.5, ["VSS", "st", "pc", "g", "a", "pg", "nc",
                     "il1", "il2", "il3", "il4", "it1", "it2", "it3", "it4", "nm", "pd", "pdb"])
 
@@ -52,10 +52,10 @@ centroid.check("the ilm pair", ILM_ROW, ["Y", "M"], counts={"Y": 2, "M": 2})
 ROW2 = [{"Y": ("MNY", "2.5u", "4u", "y", "y", "VSS"), "M": ("MNM", "2.5u", "4u", "y", "xm", "VSS")}[k]
         for k in ILM_ROW]
 ROW2 += [("MNB", "5u", "2u", "nm", "nm", "y"), ("MNMC", "5u", "2u", "nm", "ilm", "xm")]
-ROW2 += [("MN2C", "5u", "4u", "nc", "pg", "x")] * 16
+ROW2 += [("MN2C", "5u", "4u", "nc", "k", "x")] * 16
 ROW2 += [("MN5C", "5u", "2u", "nc", "pc", "pcx"), ("MNC", "0.6u", "10u", "nc", "nc", "VSS"),
          ("MS2", "2u", "0.5u", "nc", "st", "VSS"), ("MS3", "0.3u", "2u", "st", "pg", "g"),
-         ("MNDS", "0.3u", "4u", "pd", "st", "VSS")]
+         ("MNDS", "0.3u", "4u", "pd", "st", "VSS"), ("MNDK", "5u", "0.4u", "pdb", "pg", "k")]
 x = 10.0
 pads = {}
 for name, w, l, gate, drain_net, source_net in ROW2:
@@ -68,7 +68,9 @@ for name, w, l, gate, drain_net, source_net in ROW2:
         pads[gate].append((drain.center().x, 0))
     else:
         stub(*strip_end(drain, +1), "B", drain_net)
-    stub(*strip_end(source, -1), "C", source_net)
+    stub(*strip_end(source, -1), "B" if name == "MNDK" else "C", source_net)
+    if name == "MNDK":
+        last = dev
     x = dev.act.right + 0.6
 for gate in ("y", "nm", "nc"):
     xs = [p[0] for p in pads[gate]]
@@ -78,6 +80,12 @@ stub(*pads["nm"][0], "B", "nm")
 stub(*pads["nc"][0], "B", "nc")
 stub(*pads["st"][0], "B", "st")
 stub(*pads["pd"][0], "B", "pd")
+# MNDK's gate pad sits too close to its own drain and source stubs, so it is taken in Metal1
+# past the device's right edge first
+gx, gy = pads["pdb"][0]
+jog = last.act.right + 0.5
+rect("Metal1", gx - 0.15, gy - 0.17, jog + 0.145, gy + 0.17)
+stub(jog, gy, "B", "pdb")
 row2_end = x
 
 # ---- substrate ties

@@ -102,14 +102,31 @@ from the project's root on 2026-12-25.
 - **Cascode bias broken.** The first bias of the PMOS cascode gate (pc) did not hold the
   mirror device out of triode. Fix: pc comes from one unit of the diode's current (MN5)
   through its own cascode (MN5C) into a W/L = 0.1 PMOS diode.
-- **The main path's TC (kept).** The main LSB rises 0.11 to 0.15 %/K against 0.03 to
-  0.05 %/K for u at the module inputs, so the untrimmed output rises 16 to 20 % from -40 to
-  85 C (curves of the five-corner extracted trim run). Cause: ilm's copy of MN1 sits at
-  V_DS = nc - V_GS(MNMC), 0.21 V at -40 C and 0.32 V at 85 C, while MN1, a diode, sits at
-  0.28 and 0.21 V; with this kit's low output resistance ilm reads 5.5 % below il1 cold and
-  4.7 % above it hot (ltc_source with the summing mirror, tt; with an ideal 1 uA into
-  sum_mirror its output moves 0.1 % over the range). The modules absorb it (w1 14 to 22 of
-  31), and the trimmed rows hold with margin, so the drawn core was not changed.
+- **The main path's TC.** In the first release ilm came from a copy of MN1 whose V_DS was
+  nc - V_GS(MNMC), 0.21 V at -40 C and 0.32 V at 85 C, while MN1, a diode, sat at 0.28 and
+  0.21 V. With this kit's low output resistance ilm read 5.5 % below il1 cold and 4.7 %
+  above it hot, and the modules spent w1 = 14 to 22 of 31 on it. Fix: ilm now copies its
+  own PMOS unit (MPB) through the diode MNY, and the cascode MNMC takes its gate from MNB,
+  the same device at the same current stacked on MNY, so xm follows y within 5 mV. ilm/u
+  is 0.991 to 1.006 over -40 to 85 C at the five corners (row ilm_ratio, schematic). What
+  remains comes from MPB's drain, which sits at y + V_GS(MNB) (0.66 V at ss_cold, -40 C)
+  while il1 sits on its load at 0.41 V, so MPB carries up to 0.9 % less than an il leg.
+- **Power-down clamps on the diode nodes.** An NMOS clamp (0.3u/2u) on each of g, nc and nm
+  leaked 2.7 to 3.3 nA into its node at ff_hot, 85 C in normal operation, against 0.1 nA.
+  Fix: those nodes are diode nodes and fall to VSS once pg is clamped to VDD, so only pg,
+  pc (PMOS to VDD) and st (NMOS to VSS) are clamped. The three clamps leak at most 0.056 nA
+  at ff_hot (ltc_pdleak, extracted).
+- **Power-down current through the K leg.** With pg clamped to VDD the block drew 12.5 nA in
+  power-down at tt, 27 C (ltc_pd, extracted), 11.5 nA of it through MN2C and MN2, 16 units
+  each with their gates near VSS and 1.2 V across the stack. Fix: the switch MNDK (5u/0.4u,
+  gate pdb) between pg and MN2C's drain. Above the cascode it does not move u, and at
+  1 uA it takes 2.7 mV from MN2C's V_DS, whose margin at ss, 85 C, 1.08 V is 14 mV with it
+  (schematic operating point). Power-down current is then 2.8 nA at tt and 89 nA at ff_hot
+  (extracted). A 2u/1u switch leaked less (2.0 nA) but took 13.6 mV.
+- **MNDK in the layout.** At L = 0.3 and 0.5 um the gate pad's Metal2 stub clashed with the
+  drain stub (the script's own clearance check), and a 6 um wide device reached the
+  substrate tie below the row (Cnt.d, Cnt.g2). Fix: 5 um wide like its neighbours, and the
+  gate taken in Metal1 past the device's right edge before its stub.
 
 ### Line at ss with res bcs
 
@@ -283,9 +300,16 @@ operating point converging without the fall-back (Design review of the Lietrim p
   in weight_dac the iin label sat on a stub 0.48 um off its column.
 - **A silent script failure.** `raise SystemExit` in a `klayout -zz` script returned 0 and
   wrote no GDS; the scripts raise RuntimeError, which exits 1.
-- **Matching.** The K pair is one row D B B B A B B B B B B B B B B A B B B D (A = MN1, B =
-  MN2); the 1:8 pair D B B B B A B B B B D; the DAC's 63 units a checkerboard diode with each
-  leg point-symmetric about the centre inside a ring of dummies.
+- **Matching.** The K pair is one row D B B B A B B B B B F B B B B B A B B B D (A = MN1,
+  B = MN2, F = MN5 at the centre); the 1:8 pair D B B B B A B B B B D; the DAC's 63 units a
+  checkerboard diode with each leg point-symmetric about the centre inside a ring of
+  dummies. In ltc_source ilm's own mirror is drawn Y M M Y (MNY, MNM), and the PMOS row
+  keeps every group of two or more units on its centre with the single units in pairs next
+  to it (il1 with it1, MPB with il2, il3 with il4), at most three units from the centre.
+- **Unchecked centroids.** A K row with both MN1 units at one end passed DRC, LVS and every
+  row. layout/ltc_source.py now asserts its unit maps' centroids (layout/centroid.py) before
+  it writes the GDS, and two planted faults in ltc_source (a unit moved, a unit miscounted)
+  must stop `make layout` there.
 - **Shared temporary file.** A CI run failed the planted fault htc_kick_on_wrong_node
   because its layout build died: the kit's PCell library writes each preprocessed PCell
   module to one fixed name in the temporary folder and deletes it after loading, and the
