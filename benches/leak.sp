@@ -15,7 +15,7 @@ EHD hd 0 xdut.xhtc.pb 0 1
 EHG hg 0 xdut.xhtc.st 0 1
 EHS hs 0 xdut.xhtc.x 0 1
 VHI hd hdi 0
-XHK hdi hg hs 0 sg13_lv_nmos w=0.3u l=2u ng=1 m=1 as=0.1p ad=0.1p ps=1.2u pd=1.2u
+XHK hdi hg hs 0 sg13_lv_nmos w=0.15u l=20u ng=1 m=1 as=0.05p ad=0.05p ps=0.9u pd=0.9u
 
 .control
 tran 20n 40u

@@ -1,7 +1,7 @@
 Lietrim ratio window r = I_HTC/u from -40 to 85 C
 Vsup vsrc 0 {vdd}
 XLTC vsrc 0 ilm il1 il2 il3 il4 it1 it2 it3 it4 ltc_source
-XHTC vsrc 0 ih1 ih2 ih3 ih4 htc_source
+XHTC vsrc 0 ih1 ih2 ih3 ih4 0 vsrc htc_source
 .include benches/ltc_loads.inc
 .include benches/htc_loads.inc
 .control

@@ -30,7 +30,7 @@ def sources(spice: Ngspice, header: str, cells: str, vdd: float) -> dict[str, np
     """Both sources with their next-stage loads: ilm, il_n, it_n, ih_n over temperature."""
     spice.load(bench_lines(header, cells, vdd, [
         "XLTC vsrc 0 ilm il1 il2 il3 il4 it1 it2 it3 it4 ltc_source",
-        "XHTC vsrc 0 ih1 ih2 ih3 ih4 htc_source",
+        "XHTC vsrc 0 ih1 ih2 ih3 ih4 0 vsrc htc_source",
         f".include {os.path.join(ROOT, 'benches', 'ltc_loads.inc')}",
         f".include {os.path.join(ROOT, 'benches', 'htc_loads.inc')}"]))
     probes = {"ilm": "vprm", "il1": "vprl", "ih1": "vprh"}
