@@ -20,10 +20,10 @@ XLPC cpci vsrc vsrc vsrc sg13_lv_pmos w=0.15u l=2u m=1 as=0.05p ad=0.05p ps=0.9u
 EX cx 0 xhtc.x 0 1
 ED cd 0 xhtc.d 0 1
 VLD cd cdi 0
-XLD cdi 0 cx 0 sg13_lv_nmos w=0.15u l=4u m=1 as=0.05p ad=0.05p ps=0.9u pd=0.9u
+XLD cdi 0 cx 0 sg13_lv_nmos w=0.15u l=2u m=1 as=0.05p ad=0.05p ps=0.9u pd=0.9u
 EST cst 0 xhtc.st 0 1
 VLST cst csti 0
-XLST csti 0 0 0 sg13_lv_nmos w=0.15u l=4u m=1 as=0.05p ad=0.05p ps=0.9u pd=0.9u
+XLST csti 0 0 0 sg13_lv_nmos w=0.3u l=20u m=1 as=0.1p ad=0.1p ps=1.2u pd=1.2u
 
 .control
 op

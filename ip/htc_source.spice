@@ -22,8 +22,8 @@ XMS3  pb  st  x   VSS sg13_lv_nmos w=0.15u l=20u m=1 as=0.05p ad=0.05p ps=0.9u p
 * than to VSS, so that in normal operation the clamp sits at Vgs = -x and leaks far less.
 XMPD1 pb  pdb VDD VDD sg13_lv_pmos w=0.15u l=2u m=1 as=0.05p ad=0.05p ps=0.9u pd=0.9u  ; mirror gates to VDD
 XMPD2 pch pdb VDD VDD sg13_lv_pmos w=0.15u l=2u m=1 as=0.05p ad=0.05p ps=0.9u pd=0.9u  ; cascode gates to VDD
-XMND2 d   pd  x   VSS sg13_lv_nmos w=0.15u l=4u m=1 as=0.05p ad=0.05p ps=0.9u pd=0.9u  ; d would float between MPA and MN1, both off
-XMND3 st  pd  VSS VSS sg13_lv_nmos w=0.15u l=4u m=1 as=0.05p ad=0.05p ps=0.9u pd=0.9u  ; st low: kick off
+XMND2 d   pd  x   VSS sg13_lv_nmos w=0.15u l=2u m=1 as=0.05p ad=0.05p ps=0.9u pd=0.9u  ; d would float between MPA and MN1, both off
+XMND3 st  pd  VSS VSS sg13_lv_nmos w=0.3u l=20u m=1 as=0.1p ad=0.1p ps=1.2u pd=1.2u    ; st low: kick off; 0.3u/20u leaks 62 pA at ff, 85 C, st 3.4 mV (0.15u/2u: 0.36 nA)
 * ---- output legs, 2 units each, cascoded
 XMH1  h1  pb  VDD VDD sg13_lv_pmos w=8u l=8u m=2 as=2.4p ad=2.4p ps=16.6u pd=16.6u   ; ih1 = 2 units
 XMH1C ih1 pch h1  VDD sg13_lv_pmos w=8u l=2u m=2 as=2.4p ad=2.4p ps=16.6u pd=16.6u   ; cascode: ih1's pin moves with the module

@@ -3,24 +3,33 @@ import os
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from centroid import check  # noqa: E402
 from primitives import (L, Mos, channel, finish, gate_line, gate_pad, pcell, pya, rect,  # noqa: E402
                         stack, start, strip_end, stub)
 
 top = start("htc_source")
 
-RISERS = ["VDD", "VSS", "pb", "d", "x"]
+# pb is carried twice: pbf takes MN2's and MS3's current straight into the diode drains, and
+# pb, which carries no current, takes the diode gate line to the output legs' gates.
+RISERS = ["VDD", "VSS", "pb", "d", "x", "pbf", "st", "pd"]
 riser_x = {net: 0.6 + 0.6 * i for i, net in enumerate(RISERS)}
 riser_y = {net: [] for net in RISERS}
-PORTS = ["ih1", "ih2", "ih3", "ih4"]
+PORTS = ["ih1", "ih2", "ih3", "ih4", "pd", "pdb"]
 EDGE = 0.0
 
-channel("D", -5.9, ["VSS", "x"], pitch=-0.56)
+channel("D", -5.9, ["VSS", "x", "xs"], pitch=-0.56)
 channel("B", 1.3, ["ih1", "ih2", "ih3", "ih4", "pch", "st", "VSS", "x", "d", "pb",
-                   "h1", "h2", "h3", "h4"])
-channel("A", 30.4, ["pb", "d"])
+                   "h1", "h2", "h3", "h4", "pd", "pdb", "pbf"])
+channel("A", 30.4, ["pb", "d", "pbf"])
+channel("E", -9.7, ["st", "pd", "d", "pbf"], pitch=-0.56)
+
+# unit maps, checked before anything is drawn
+P1_ROW = "DBBBBABBBBD"
+P2_ROW = ["D", "h1", "h2", "h3", "h4", "h4", "h3", "h2", "h1", "D"]
+check("P1_ROW", P1_ROW, ["A", "B"], counts={"A": 1, "B": 8, "D": 2})
+check("P2_ROW", [P2_ROW], ["h1", "h2", "h3", "h4"], counts={"h1": 2, "h2": 2, "h3": 2, "h4": 2})
 
 # ---- 1:8 pair, MPA (A) and diode MPB (B)
-P1_ROW = "DBBBBABBBBD"
 P1_TOP = 29.0
 units = [Mos("pmos", "8u", "8u", 6.5 + 9.28 * i, P1_TOP) for i in range(len(P1_ROW))]
 for kind, dev in zip(P1_ROW, units):
@@ -32,13 +41,13 @@ for kind, dev in zip(P1_ROW, units):
         rect("Metal1", drain.left, 19.6, drain.right, drain.bottom + 0.2)
     elif kind == "B":
         rect("Metal1", drain.left, drain.top - 0.2, drain.right, gy + 0.17)
+        stub(*strip_end(drain, +1), "A", "pbf")
     else:
         stub(*strip_end(drain, +1), "A", "d")
 gate_line(units[1].gates[0].center().x, units[-2].strips[1].center().x, P1_TOP)
 stub(units[5].gates[0].center().x + 2.0, P1_TOP + 0.53, "A", "pb")
 
 # ---- output legs, mirrored about the centre
-P2_ROW = ["D", "h1", "h2", "h3", "h4", "h4", "h3", "h2", "h1", "D"]
 P2_TOP = 18.2
 units = [Mos("pmos", "8u", "8u", 11.14 + 9.28 * i, P2_TOP) for i in range(len(P2_ROW))]
 for net, dev in zip(P2_ROW, units):
@@ -76,36 +85,66 @@ dev = Mos("pmos", "0.15u", "20u", dev.act.right + 0.6, 0.0)
 source, drain = dev.strips
 rect("Metal1", source.center().x - 0.1, -8.95, source.center().x + 0.1, source.top)
 stub(*strip_end(drain, +1), "B", "st")
-stub(*gate_pad(dev, dev.gates[0]), "B", "VSS")
+stub(*gate_pad(dev, dev.gates[0]), "B", "pd")
+
+# power-down clamps of pb and pch
+clamp_pads = []
+for drain_net in ("pb", "pch"):
+    dev = Mos("pmos", "0.15u", "2u", dev.act.right + 0.6, 0.0)
+    source, drain = dev.strips
+    rect("Metal1", source.center().x - 0.1, -8.95, source.center().x + 0.1, source.top)
+    stub(*strip_end(drain, +1), "B", drain_net)
+    clamp_pads.append(gate_pad(dev, dev.gates[0]))
+gate_line(clamp_pads[0][0], clamp_pads[1][0], 0.0)
+stub(*clamp_pads[0], "B", "pdb")
 P3_RIGHT = dev.act.right
 
-# ---- NMOS row with start-up
-N_ROW = [("3u", "4u", "x", "d", "VSS"), ("3u", "4u", "x", "pch", "VSS"),
-         ("0.3u", "2u", "st", "pb", "x"), ("2u", "0.5u", "d", "st", "VSS")]
-x = 67.0
+# ---- NMOS row, 3.5 um clear of the cascode row's n-well so that MN1 sees no well proximity
+N_LEFT = P3_RIGHT + 0.7 + 3.5
+# MNS, the follower's power-down switch, takes its drain down to channel D with its source
+N_ROW = [("3u", "4u", "x", "d", "B", "VSS"), ("3u", "4u", "x", "pch", "B", "VSS"),
+         ("4u", "0.5u", "pdb", "xs", "D", "x"), ("2u", "0.5u", "d", "st", "B", "VSS")]
+x = N_LEFT
 pads = {}
-for w, l, gate, drain_net, source_net in N_ROW:
+for w, l, gate, drain_net, drain_channel, source_net in N_ROW:
     dev = Mos("nmos", w, l, x, 0.0)
     source, drain = dev.strips
     pads.setdefault(gate, []).append(gate_pad(dev, dev.gates[0]))
-    stub(*strip_end(drain, +1), "B", drain_net)
+    stub(*strip_end(drain, +1 if drain_channel == "B" else -1), drain_channel, drain_net)
     stub(*strip_end(source, -1), "D", source_net)
     x = dev.act.right + 0.6
 gate_line(pads["x"][0][0], pads["x"][1][0], 0.0)
 stub(*pads["x"][0], "B", "x")
-stub(*pads["st"][0], "B", "st")
+stub(*pads["pdb"][0], "B", "pdb")
 
 # follower MN2, one finger on its side
 dev = Mos("nmos", "20u", "1u", x + 0.2, 0.0, rot=90)
 source, drain = dev.strips
-stub(*strip_end(drain, +1), "B", "pb")
-stub(*strip_end(source, -1), "D", "x")
+stub(*strip_end(drain, +1), "B", "pbf")
+stub(*strip_end(source, -1), "D", "xs")
 y = dev.gates[0].center().y
 rect("GatPoly", dev.act.left - 0.7, y - 0.25, dev.act.left, y + 0.25)
 rect("Cont", dev.act.left - 0.53, y - 0.08, dev.act.left - 0.37, y + 0.08)
 rect("Metal1", dev.act.left - 0.6, y - 0.16, dev.act.left - 0.3, 0.70)
 gate_line(pads["d"][0][0], dev.act.left - 0.45, 0.0)
 stub(dev.act.left - 0.45, y, "B", "d")
+
+# ---- start-up kick MS3 and the d and st clamps, a second row between channels D and E
+N2_TOP = -8.3
+N2_ROW = [("0.3u", "20u", "pd", "st", "VSS"), ("0.15u", "2u", "pd", "d", "x"),
+          ("0.15u", "20u", "st", "pbf", "x")]
+x = N_LEFT + 1.0
+pads = {}
+for w, l, gate, drain_net, source_net in N2_ROW:
+    dev = Mos("nmos", w, l, x, N2_TOP)
+    source, drain = dev.strips
+    pads.setdefault(gate, []).append(gate_pad(dev, dev.gates[0], -1))
+    stub(*strip_end(drain, -1), "E", drain_net)
+    stub(*strip_end(source, +1), "D", source_net)
+    x = dev.act.right + 0.6
+stub(*pads["pd"][0], "E", "pd")
+stub(*pads["pd"][1], "E", "pd")
+stub(*pads["st"][0], "E", "st")
 
 # ---- substrate tie
 tie = pcell("ptap1", w="101u", l="0.6u")
