@@ -10,6 +10,7 @@
 #   make crossings                every block's shortest bench and the trim at the crossings, and the
 #                                 trim on the schematic at every corner and crossing (outside CI)
 #   make noise                    .noise of the trimmed output and the resistor check at tt (outside CI)
+#   make rc                       htc_source's wiring share of its mirror currents, RC-extracted (outside CI)
 # signoff is the project's sign-off tool (signoff help); only SIGNOFF PASS is signed off.
 
 PYTHON ?= python3
@@ -120,3 +121,14 @@ noise: layout
 	mkdir -p doc/records; \
 	{ head -n 1 $$src; echo "# copied here by make noise from $(NOISE_RUN) on $$(date -u +%F)"; tail -n +2 $$src; } \
 	  > doc/records/noise_tt.csv; echo "doc/records/noise_tt.csv from $$src"
+
+# htc_source extracted with wire resistance against capacitance only, at tt and three
+# temperatures; the wiring's share of each output leg's current (aim 0.1 %)
+RC_RUN := build/rc
+.PHONY: rc
+rc: layout
+	rm -rf $(RC_RUN)
+	mkdir -p $(RC_RUN)
+	signoff sim rc/htc_source_c.toml htc_rc --corner tt --at temp=-40,27,85 --samples 0 -j 2 --out $(RC_RUN)/c > $(RC_RUN)/c.log
+	signoff sim rc/htc_source.toml htc_rc --corner tt --at temp=-40,27,85 --samples 0 -j 2 --out $(RC_RUN)/rc > $(RC_RUN)/rc.log
+	$(PYTHON) -m lietrim.rcshare $(RC_RUN)/c.log $(RC_RUN)/rc.log
