@@ -213,21 +213,45 @@ add about 7 CPU-min), most of it in the trim's mismatch samples (162 against 108
 that CI would not fit a 2-core machine's 120 minutes. MS2 is back at 2u/0.5u and the leakage case stays listed; a fix must keep the
 operating point converging without the fall-back (Design review of the Lietrim plan, V8).
 
-- **A second state of the high-TC loop (open).** Released from zero with the supply already
-  up (bench htc_zero), the loop can settle with st high and MS3 carrying the loop current in
-  place of the follower MN2. MN1 then holds d at 30 to 60 mV, so MS2 stays off and st stays
-  high. The state is stable and its current is wrong, for example 1.76 uA at tt and 85 C
+- **A second state of the high-TC loop.** Released from zero with the supply already
+  up (bench htc_zero), the loop could settle with st high and MS3 carrying the loop current in
+  place of the follower MN2. MN1 then held d at 30 to 60 mV, so MS2 stayed off and st stayed
+  high. The state was stable and its current wrong, for example 1.76 uA at tt and 85 C
   where the operating point gives 1.44 uA, and 2.31 uA at ff with res wcs and 27 C where it
-  gives 1.50 uA (schematic). It shows at 11 of the 27 corner and temperature points of
-  htc_zero with MS2 at 2u, the built size, and with MS2 at 4u at 6 (ff_hot at -40 and 27 C, fs at
-  27 C, ff with res wcs at -40 and 27 C, ss_cold_hiv at 85 C), as the bench's deck rerun
-  outside the project to read st shows. With MS2 at 4u htc_zero_not_zero at ff with res wcs
-  and 85 C fell from 1.79 to 0.92 uA, the proper value there. The rows htc_zero_settle and
-  htc_zero_not_zero read only the current, so they pass in this state.
-  Start-up of the whole IP from a supply ramp (bench startup) ends within 0.24 % of the
-  operating point at all 27 points. MS2 at 16u still leaves the state at -40 C at ff_hot and
-  at ff with res wcs (same decks), so it needs a change to the start-up circuit and was not
-  mended here.
+  gives 1.50 uA (schematic), at 11 of the 27 corner and temperature points of htc_zero with
+  MS2 at 2u/0.5u and at 6 with MS2 at 4u. MS2 at 16u still left it at -40 C. The rows
+  htc_zero_settle and htc_zero_not_zero read only the current, so they passed in this state.
+  Fix: a kick too weak to carry the loop, MS3 at 0.15u/20u (about 0.3 uA at full gate drive
+  against 8 uA in MN2). htc_zero now also holds the release to the value the same deck
+  reached after its supply ramp (row htc_zero_vs_ramp, 0.1 %), and reads st and a copy of
+  the kick at the loop's voltages (rows htc_zero_st and htc_zero_kick). Extracted, the
+  release ends within 1e-5 % of the ramp value, st at 0.3 to 4.3 mV and the kick under
+  0.01 nA at all 27 points: the five corners (`signoff sim signoff/htc_source.toml htc_zero
+  --corner C --samples 0`) and the four crossings (`signoff sim crossings/lietrim.toml
+  htc_zero --corner ss_resbcs,ff_reswcs,ss_cold_hiv,ff_hot_lowv --samples 0`), each at -40,
+  27 and 85 C, after `make layout`. At 125 C the block's kick passes 0.25 nA at ff with res
+  wcs and 0.09 nA at ff_hot (htc_zero with `--at temp=125`, extracted), against 1.03 nA for
+  the first release's kick in the whole IP (bench leak). The bench leak itself was not rerun
+  here, because the top (ip/lietrim.spice) does not pass the new pd and pdb ports yet.
+
+### Power-down
+
+pd = 1 holds the loop at zero current. MS1 turns off and MND3 pulls st low, so the kick is
+off. MPD1 and MPD2 take the mirror gates pb and the cascode gate pch to VDD, and MND2 ties d
+to x, which R holds at VSS once MN2 is off. MNS opens under the follower, so MN2's leakage at
+full VDD has no path to x. d is clamped to x rather than to VSS, so in normal operation
+MND2 sits at Vgs = -x and leaks far less. Extracted, the block draws 1.42 nA in power-down at
+tt, 27 C, 1.2 V and 45.7 nA at ff_hot, 85 C, 1.32 V (operating point, since no node floats),
+and its current returns to its value before power-down within 0.1 % (bench htc_pd,
+`signoff run signoff/htc_source.toml`).
+
+- **The st clamp leaked.** MND3 at 0.15u/2u passed 0.36 nA into st at ff_hot, 85 C in
+  normal operation (a copy at the running loop's voltages in htc_pd, extracted), against
+  0.1 nA for each clamp. st sits at only 3.4 mV there, but at that corner the off current
+  falls slowly with length: 0.36, 0.25, 0.14 and 0.08 nA for 0.15u at L = 2, 4, 10 and 20 um,
+  0.06 nA for 0.3u/20u (an ngspice sweep of single devices at ff, 85 C, Vds = 3.4 mV, outside
+  the project). Fix: MND3 at 0.3u/20u, 0.062 nA (row htc_pd_clamp_leak); the other clamps
+  pass 0.011 to 0.027 nA. The second NMOS row grows by 12 um, to 8141 um2 for the block.
 
 ## Clipping module (ip/clip_module.spice)
 
@@ -286,6 +310,21 @@ operating point converging without the fall-back (Design review of the Lietrim p
 - **Matching.** The K pair is one row D B B B A B B B B B B B B B B A B B B D (A = MN1, B =
   MN2); the 1:8 pair D B B B B A B B B B D; the DAC's 63 units a checkerboard diode with each
   leg point-symmetric about the centre inside a ring of dummies.
+- **htc_source's gate line carried loop current.** MN2's and MS3's drains reached pb
+  through the same M3/M4 wire that fed the output legs' gates (Design review of the Lietrim
+  plan, L1). They now reach the eight diode drains on a net of their own (pbf in the script,
+  joined to pb only at the diode drains), and the legs take their gate line from a tap of the
+  diodes' gate line, which carries no current. `make rc` extracts the block with wire
+  resistance and compares each leg's share of the core current with the capacitance-only
+  extraction: 0.05 to 0.08 % at tt, -40 to 85 C. The core current itself is 1.0 to 2.0 %
+  lower with wire resistance, because the extraction puts 698 Ohm (23 joints of 30.3 Ohm)
+  in series with R at the joints of its 24 rsil segments. We have not checked whether the
+  kit's rsil model already counts that resistance at its ends; ltc_source's string is drawn
+  the same way.
+- **MN1 next to an n-well.** htc_source's MN1 sat 1.57 um from the cascode row's n-well,
+  first in its row and without a dummy (L5). The NMOS row now starts 3.5 um from that well's
+  edge (3.84 um to MN1's gate), and the layout script checks the centroids of the 1:8 row and
+  the output legs before it draws.
 - **Shared temporary file.** A CI run failed the planted fault htc_kick_on_wrong_node
   because its layout build died: the kit's PCell library writes each preprocessed PCell
   module to one fixed name in the temporary folder and deletes it after loading, and the
