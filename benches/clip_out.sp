@@ -9,7 +9,7 @@ Rit vdd it 1G
 Iil vdd il 1u
 Ril vdd il 1G
 
-XDUT vdd 0 ih it il iout clip_module
+XDUT vdd 0 ih it il iout 0 vdd clip_module
 
 * load, the DAC diode as one 32u/8u device
 VOUT diode iout 0

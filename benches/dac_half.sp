@@ -13,7 +13,7 @@ Rb2 b2 0 1k
 Rb3 b3 0 1k
 Rb4 vdd b4 1k
 
-XDUT vdd 0 iin b0 b1 b2 b3 b4 iout weight_dac
+XDUT vdd 0 iin b0 b1 b2 b3 b4 iout 0 vdd weight_dac
 
 * summing-node diode, 4.5 uA for the main current
 VOUT iout node 0

@@ -29,18 +29,18 @@ VIT3 itl3 it3c 0
 VIT4 itl4 it4c 0
 
 * ---- clip modules into their DACs
-XCM1 vsrc 0 ih1c it1c il1c f1c clip_module
-XCM2 vsrc 0 ih2c it2c il2c f2c clip_module
-XCM3 vsrc 0 ih3c it3c il3c f3c clip_module
-XCM4 vsrc 0 ih4c it4c il4c f4c clip_module
+XCM1 vsrc 0 ih1c it1c il1c f1c 0 vsrc clip_module
+XCM2 vsrc 0 ih2c it2c il2c f2c 0 vsrc clip_module
+XCM3 vsrc 0 ih3c it3c il3c f3c 0 vsrc clip_module
+XCM4 vsrc 0 ih4c it4c il4c f4c 0 vsrc clip_module
 VF1 fd1 f1c 0
 VF2 fd2 f2c 0
 VF3 fd3 f3c 0
 VF4 fd4 f4c 0
-XWD1 vsrc 0 fd1 b1_0 b1_1 b1_2 b1_3 b1_4 iw1c weight_dac
-XWD2 vsrc 0 fd2 b2_0 b2_1 b2_2 b2_3 b2_4 iw2c weight_dac
-XWD3 vsrc 0 fd3 b3_0 b3_1 b3_2 b3_3 b3_4 iw3c weight_dac
-XWD4 vsrc 0 fd4 b4_0 b4_1 b4_2 b4_3 b4_4 iw4c weight_dac
+XWD1 vsrc 0 fd1 b1_0 b1_1 b1_2 b1_3 b1_4 iw1c 0 vsrc weight_dac
+XWD2 vsrc 0 fd2 b2_0 b2_1 b2_2 b2_3 b2_4 iw2c 0 vsrc weight_dac
+XWD3 vsrc 0 fd3 b3_0 b3_1 b3_2 b3_3 b3_4 iw3c 0 vsrc weight_dac
+XWD4 vsrc 0 fd4 b4_0 b4_1 b4_2 b4_3 b4_4 iw4c 0 vsrc weight_dac
 VIW1 iw1c iws1 0
 VIW2 iw2c iws2 0
 VIW3 iw3c iws3 0

@@ -1,5 +1,5 @@
 * weight_dac, iout = code/32 * f
-.subckt weight_dac VDD VSS iin b0 b1 b2 b3 b4 iout
+.subckt weight_dac VDD VSS iin b0 b1 b2 b3 b4 iout pd pdb
 * The unit cell is a PMOS self-cascode without bias, because the W/L ratio of 32 puts the
 * lower device's V_SD near 3.5 U_T.
 * diode, 32 unit cells
@@ -27,4 +27,6 @@ XMS3 d3 b3 iout VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 m=8 as=0.102p ad=0.102p ps=
 XML4A ma4 iin VDD VDD sg13_lv_pmos w=1u l=8u ng=1 m=16 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; unit lower
 XML4B d4 iin ma4 VDD sg13_lv_pmos w=4u l=1u ng=1 m=16 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; unit upper
 XMS4 d4 b4 iout VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 m=16 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; unit pass switch: 16 in parallel pass 0.75 uA at ss, 1.08 V
+* power-down clamp
+XMCI iin pdb VDD VDD sg13_lv_pmos w=0.3u l=2u ng=1 m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; iin to VDD: every leg off; long, for low leakage into iin
 .ends weight_dac

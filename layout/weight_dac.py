@@ -1,6 +1,11 @@
 # weight_dac layout
 import os
+import sys
+
 import pya
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from centroid import check  # noqa: E402
 
 ly = pya.Layout()
 ly.dbu = 0.001
@@ -48,6 +53,11 @@ HALF = ["4D3D2D4D",
         "D4D0D4D3"]
 INNER = HALF + ["".join("X" if s == "0" else s for s in reversed(row)) for row in reversed(HALF)]
 GRID = ["." * 10] + ["." + row + "." for row in INNER] + ["." * 10]
+
+# diode and legs 1 to 4 on one centroid; the single LSB unit and its spare dummy about it
+LEGS = {"D": 32, "4": 16, "3": 8, "2": 4, "1": 2, "0": 1, "X": 1}
+check("weight_dac array", GRID, ["D", "4", "3", "2", "1"], counts=LEGS)
+check("weight_dac LSB and spare", [row.replace("0", "Z").replace("X", "Z") for row in GRID], ["D", "Z"])
 
 X0 = 2.0
 PITCH_X = 11.0
@@ -211,6 +221,26 @@ for net, points in reach.items():
     rect("Metal3", xc - 0.1, min(ys) - 0.145, xc + 0.1, max(ys) + 0.145)
 rect("Metal3", COLUMN_X["iin"] - 0.1, PAIR * 3 + 11.0, COLUMN_X["iin"] + 0.1, PAIR * 4 + 11.2)
 label("Metal3", COLUMN_X["iin"], PAIR * 4 + 11.0, "iin")
+
+# power-down clamp of iin above the array's top left, in the array's n-well
+XM, YM = X0 - 0.4, PAIR * 4 + 13.0
+device("pmos", {"w": "0.3u", "l": "2u", "ng": 1}, XM, YM)
+rect("NWell", X0 - 1.8, PAIR * 4 + 11.0, XM + 3.3, YM + 1.4)
+rect("Metal1", X0 - 1.3, PAIR * 4 + 5.6, X0 - 0.9, YM + 0.3)
+rect("Metal1", X0 - 1.3, YM, XM + 0.23, YM + 0.3)
+rect("GatPoly", XM + 1.19, YM + 0.4, XM + 1.49, YM + 1.1)
+rect("Cont", XM + 1.26, YM + 0.87, XM + 1.42, YM + 1.03)
+rect("Metal1", XM + 1.19, YM + 0.8, XM + 1.75, YM + 1.1)
+label("Metal1", XM + 1.34, YM + 0.95, "pdb")
+via1(XM + 2.53, YM + 0.15)
+rect("Metal1", XM + 2.38, YM - 0.05, XM + 2.68, YM + 0.35)
+rect("Metal2", XM + 2.385, YM + 0.05, COLUMN_X["iin"] + 0.145, YM + 0.25)
+via2(COLUMN_X["iin"], YM + 0.15)
+rect("Metal3", COLUMN_X["iin"] - 0.1, PAIR * 4 + 11.0, COLUMN_X["iin"] + 0.1, YM + 0.3)
+
+# pd has no device here; its pin is kept so that every leaf has the same power-down ports
+rect("Metal1", XM + 4.5, YM + 0.6, XM + 5.0, YM + 1.1)
+label("Metal1", XM + 4.75, YM + 0.85, "pd")
 
 os.makedirs("build/layout", exist_ok=True)
 ly.write("build/layout/weight_dac.gds")

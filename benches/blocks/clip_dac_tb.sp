@@ -18,9 +18,9 @@ Iil vdd il 1u
 * the two blocks, DAC into 0.45 V
 VCL vdd vcl 0
 VDA vdd vda 0
-XCM vcl 0 ih it il f clip_module
+XCM vcl 0 ih it il f 0 vcl clip_module
 VF fd f 0
-XWD vda 0 fd b0 b1 b2 b3 b4 sum weight_dac
+XWD vda 0 fd b0 b1 b2 b3 b4 sum 0 vda weight_dac
 VSUM sum 0 0.45
 * bits from Vcode through 1 kOhm
 Vcode code 0 31

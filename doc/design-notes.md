@@ -241,6 +241,31 @@ operating point converging without the fall-back (Design review of the Lietrim p
 - **Hot-end floor.** The mirrors that must be off below turn-on (MP1/MP2, MN3/MN6) have W/L
   of 0.1 or less, so the floor at ff and 110 C stays near 3 nA, 0.3 % of u, on the
   schematic; the extracted block gives 0.85 % (row clip_floor, limit 1 %).
+- **Line at the it pin.** With the g diode MP1 at 1u/10u, V(it) fell to 0.14..0.16 V at
+  g = 2 uA and 1.08 V, the ih copy went into triode near the clip knee and module 4's f moved
+  up to 16.7 % of il across the supply (benches/clip_line.sp, tt, 85 C, schematic). MP1/MP2 at
+  4u/10u hold V(it) at 0.34 V or more. The knee then stayed soft at 1.08 V, because MN3/MN6 at
+  0.5u/10u need most of y's range to carry il, so they went to 1u/10u (W/L 0.1, still an off
+  mirror). Trials on the schematic, worst of modules 1 and 4 at tt, 85 C: 1u pair 16.7 %, 4u
+  pair 1.56 %, with MN3/MN6 at 1u 1.11 %, with the tier-1 upper devices at 32u/2u 0.91 %.
+- **Gain and floor with the wider g pair.** The 4u pair raised V(it), and with it the ih
+  copy's V_DS, so clip_out_half read 0.5152 uA at ff_hot against 0.515; 3u gave 0.5142 and
+  2u 0.5137 but doubled the line change. The upper devices of the NMOS self-cascodes went from
+  16u/1u to 32u/2u (less DIBL): 0.5116 uA. The floor at ff, 110 C read 1.03 % with the
+  keep-alive unchanged; MPK at 0.6u halves the keep-alive (1/32 of its diode) and gives
+  0.83 %. The first trials had an NMOS clamp on y that drained about 3 nA from y, which hid
+  this (see power-down).
+- **Line not met.** The row clip_line (0.2 %) reads 0.59 to 1.99 % over the five corners and
+  three temperatures on the schematic, worst at ss_cold, 85 C in module 4. What is left is
+  the ih copy's output conductance, which scales with ih (module 4 twice module 1), and the
+  knee's shape at 1.08 V. A biased cascode on the ih copy needs about 0.1 V more at the it
+  pin than the 4u pair gives at 1.08 V; it was not tried.
+- **Power-down clamps.** it is pulled to VDD by a PMOS gated by pdb (leaks 44 pA at ff,
+  85 C). y is pulled down by a PMOS too, gated by pdb, source at VSS: an NMOS clamp gated by
+  pd leaked 3.4 nA (0.3u/2u) and 1.1 nA (0.15u/16u) out of y at ff, 85 C with V_GS = 0,
+  against 0.1 nA, while the PMOS sits at V_GS = V(y) - VDD in operation. In power-down y
+  therefore settles near a threshold above VSS, not at VSS; MN4 and MN7 are off then, so no
+  current flows. pd has no device in clip_module or weight_dac.
 
 ## Weight DAC (ip/weight_dac.spice)
 
@@ -251,6 +276,8 @@ operating point converging without the fall-back (Design review of the Lietrim p
   0.9 % high at ff, 85 C and moved 6 %/V with V(iout), whatever the cascode.
 - **Headroom of the diode.** V(iin) sits at VDD - 0.39 V at tt and VDD - 0.47 V at ss and
   -40 C with f = 1 uA, which leaves the clip module's output stack at least 0.5 V.
+- **Power-down clamp.** iin is pulled to VDD by a 0.3u/2u PMOS gated by pdb, drawn above the
+  array's top left in the array's n-well. Its gate current goes into pdb, not into iout.
 
 ## Summing mirror (ip/sum_mirror.spice)
 
