@@ -15,7 +15,7 @@ from lietrim.trim import TrimError, trim
 TARGET = 20e-6
 GRID = (-40.0, 85.0, 5.0)
 T_ROOM = 27.0
-ROOM_STEPS = 8  # 85 down to 27 C in steps of 7.25 K, exact in binary
+FINE_STEP = 1.0  # K, the curves' sweep: whole degrees hold the grid and 27 C
 SUPPLIES = (1.08, 1.2, 1.32)
 OUT_BIAS = 0.6  # mid-compliance
 # A new mismatch draw moves the output by about 1 %; solving the same circuit twice agrees
@@ -44,41 +44,55 @@ def netlist(header: str, cells: str) -> list[str]:
         f".include {os.path.join(ROOT, 'benches', 'fixture.inc')}",
         "Vsup vsrc 0 1.2",
         f"VOUT out 0 {OUT_BIAS}",
-        ".options method=gear reltol=1e-4",
+        # noopiter: the first point goes straight to gmin stepping, where a plain Newton
+        # start from nothing never converged here and cost 100 iterations a sweep
+        ".options method=gear reltol=1e-4 noopiter",
     ]
 
 
 def temperature_sweep(spice: Ngspice, vectors: list[str]) -> tuple[np.ndarray, dict[str, np.ndarray]]:
     """The named vectors on the grid and at 27 C, in ascending temperature.
 
-    Each sweep's first point is solved from nothing, which takes about a thousand Newton
-    iterations at -40 C and four hundred at 85 C, against a few for each later step. So
-    27 C is reached in eight steps down from 85 C rather than solved on its own."""
+    Each sweep's first point is solved from nothing, which takes about 400 Newton iterations
+    at 85 C and a thousand at -40 C, against three or four for each later 1 K step. So one
+    sweep runs from 85 down to -40 C in 1 K steps, which passes through 27 C and every grid
+    point, and the grid and 27 C are taken from it."""
     start, stop, step = GRID
-    grid = dc_sweep(spice, start, stop, step, vectors)
-    room = dc_sweep(spice, stop, T_ROOM, (T_ROOM - stop) / ROOM_STEPS, vectors)
-    temp = np.append(grid["temp"], room["temp"][-1])
-    order = np.argsort(temp, kind="stable")
-    return temp[order], {v: np.append(grid[v], room[v][-1])[order] for v in vectors}
+    fine = dc_sweep(spice, stop, start, -FINE_STEP, vectors)
+    temp = fine["temp"]
+    want = np.append(np.arange(start, stop + step / 2, step), T_ROOM)
+    pick = [int(np.argmin(np.abs(temp - t))) for t in want]
+    if any(abs(temp[i] - t) > 1e-6 for i, t in zip(pick, want)):
+        raise SimError("the 1 K sweep misses a grid point or 27 C")
+    order = np.argsort(temp[pick], kind="stable")
+    pick = [pick[i] for i in order]
+    return temp[pick], {v: fine[v][pick] for v in vectors}
 
 
 def dc_sweep(spice: Ngspice, start: float, stop: float, step: float,
         vectors: list[str]) -> dict[str, np.ndarray]:
-    """One temperature sweep; if it does not start, the same points once more from the
-    other end (printed), and a second failure stops the bench."""
+    """One temperature sweep, in ascending temperature; if it does not start, the same
+    points once more from the other end (printed), and a second failure stops the bench."""
     try:
-        return spice.dc_temp(start, stop, step, vectors=vectors)
+        res = spice.dc_temp(start, stop, step, vectors=vectors)
     except SimError as exc:
         why = str(exc)[:80].replace("=", ":")  # a note must not read as a figure
         print(f"# sweep {start:g} to {stop:g} C did not start ({why}...); solved again"
               " from the other end")
-    res = spice.dc_temp(stop, start, -step, vectors=vectors)
-    return {k: v[::-1] for k, v in res.items()}
+        res = spice.dc_temp(stop, start, -step, vectors=vectors)
+    if res["temp"][0] > res["temp"][-1]:
+        res = {k: v[::-1] for k, v in res.items()}
+    return res
+
+
+# curves, the trimmed die at three supplies, the draw check
+N_SWEEPS = 1 + N_MAIN_BITS + N_MODULES * N_WEIGHT_BITS + len(SUPPLIES) + 1
 
 
 class Bench:
     def __init__(self, spice: Ngspice) -> None:
         self.spice = spice
+        self.done = 0
 
     def set_bits(self, sources: list[str], code: int) -> None:
         for k, src in enumerate(sources):
@@ -89,25 +103,28 @@ class Bench:
         for n in range(1, N_MODULES + 1):
             self.set_bits(weight_sources(n), weights[n - 1])
 
-    def sweep(self) -> tuple[np.ndarray, np.ndarray]:
-        """The output on the grid and at 27 C."""
+    def sweep(self, label: str = "") -> tuple[np.ndarray, np.ndarray]:
+        """The output on the grid and at 27 C; a label prints the trim run's progress."""
+        if label:
+            self.done += 1
+            print(f"# sweep {self.done} of {N_SWEEPS}: {label}", flush=True)
         temp, vecs = temperature_sweep(self.spice, ["vout#branch"])
         return temp, -vecs["vout#branch"]  # a sink
 
     def curves(self) -> Curves:
         self.spice.alter_dc("Vsup", 1.2)
         self.set_codes(0, [0, 0, 0, 0])
-        temp, i0 = self.sweep()
+        temp, i0 = self.sweep("all codes 0")
         m = np.zeros((N_MAIN_BITS, len(temp)))
         for k, src in enumerate(main_sources()):
             self.spice.alter_dc(src, 1)
-            m[k] = self.sweep()[1] - i0
+            m[k] = self.sweep(f"main bit {k}")[1] - i0
             self.spice.alter_dc(src, 0)
         w = np.zeros((N_MODULES, N_WEIGHT_BITS, len(temp)))
         for n in range(1, N_MODULES + 1):
             for j, src in enumerate(weight_sources(n)):
                 self.spice.alter_dc(src, 1)
-                w[n - 1, j] = self.sweep()[1] - i0
+                w[n - 1, j] = self.sweep(f"module {n} bit {j}")[1] - i0
                 self.spice.alter_dc(src, 0)
         return Curves(temp_c=temp, i0=i0, m=m, w=w)
 
@@ -148,7 +165,7 @@ def run(header: str, cells: str, workdir: str) -> int:
     sweeps = {}
     for vdd in SUPPLIES:
         spice.alter_dc("Vsup", vdd)
-        sweeps[vdd] = bench.sweep()
+        sweeps[vdd] = bench.sweep(f"trimmed at {vdd:g} V")
     with open(os.path.join(workdir, "trimmed.csv"), "w") as f:
         f.write("# trimmed output (A), written by lietrim/trimbench.py\n")
         f.write("temp_c,iout_1v08,iout_1v2,iout_1v32\n")
@@ -163,7 +180,7 @@ def run(header: str, cells: str, workdir: str) -> int:
 
     spice.alter_dc("Vsup", 1.2)
     bench.set_codes(0, [0, 0, 0, 0])
-    _, i0_again = bench.sweep()
+    _, i0_again = bench.sweep("all codes 0 again, the draw check")
     figs["draw_check_pct"] = float(np.max(np.abs(i0_again - curves.i0) / np.abs(curves.i0)) * 100)
 
     print(f"main_code = {result.main_code}")
