@@ -255,11 +255,32 @@ operating point converging without the fall-back (Design review of the Lietrim p
   keep-alive unchanged; MPK at 0.6u halves the keep-alive (1/32 of its diode) and gives
   0.83 %. The first trials had an NMOS clamp on y that drained about 3 nA from y, which hid
   this (see power-down).
-- **Line not met.** The row clip_line (0.2 %) reads 0.59 to 1.99 % over the five corners and
-  three temperatures on the schematic, worst at ss_cold, 85 C in module 4. What is left is
-  the ih copy's output conductance, which scales with ih (module 4 twice module 1), and the
-  knee's shape at 1.08 V. A biased cascode on the ih copy needs about 0.1 V more at the it
-  pin than the 4u pair gives at 1.08 V; it was not tried.
+- **Line not met.** The row clip_line (0.2 %) read 0.59 to 1.99 % over the five corners and
+  three temperatures on the schematic, worst at ss_cold, 85 C in module 4. A sweep of f at
+  1.08, 1.2 and 1.32 V (tt, 85 C) split it into three parts: the ih copy's output
+  conductance, an offset that scales with ih (0.3 % of il in module 4 at the lower knee), the
+  g copy MP2, whose V_DS follows VDD while MP1's does not (a gain change of about 0.3 % over
+  the slope), and the il copy MN7 in the clipped end (0.11 %). The knee at 1.08 V adds about
+  0.2 % on top. Three attempts, each with `signoff sim signoff/clip_module.toml clip_line
+  clip_out --corner tt,ss_cold,ff_hot,sf,fs --schematic --samples 0`:
+
+  | Attempt | Change | clip_line | clip_floor at ff, 110 C |
+  |---|---|---|---|
+  | 1 | tier-1 upper devices 64u/4u, MP1/MP2 8u/20u | 0.44..2.83 % | 0.90 % |
+  | 2 | cascode MN2C (64u/1u) on the ih copy, gate at ih | 0.35..1.78 % | 0.83 % |
+  | 3 | MN2C 128u/1u, MP1/MP2 8u/10u (kept) | 0.30..0.80 % | 0.90 % |
+
+  Attempt 1 lost headroom at the it pin and put module 4 in triode at ss, 85 C, 1.08 V.
+  The cascode of attempt 2 takes its gate from the ih diode, so its source n2 sits a fixed
+  weak-inversion step below V(ih) and tracks module 4's larger V(ih), where a fixed bias did
+  not (an ideal source at 0.5 V left module 4's copy in triode, 0.7 V left module 1's MN2C
+  without V_DS). Its drain then needs more of the it pin, so the wider g pair of attempt 3
+  gives that back. MP1/MP2 at 12u/10u gave 0.31..0.72 % but a floor of 0.98 %, too near the
+  1 % limit once extracted, so 8u stays. With attempt 3 the worst point is still ss_cold,
+  85 C, module 4, at the knee on the 1.08 V side; the tt figures are 0.34..0.43 %. What is
+  left is MP2's V_DS, MN7's output conductance in the clipped end and the knee, and none of
+  them moves without a cascode on MP2 or on the output that needs a bias this module does
+  not have.
 - **Power-down clamps.** it is pulled to VDD by a PMOS gated by pdb (leaks 44 pA at ff,
   85 C). y is pulled down by a PMOS too, gated by pdb, source at VSS: an NMOS clamp gated by
   pd leaked 3.4 nA (0.3u/2u) and 1.1 nA (0.15u/16u) out of y at ff, 85 C with V_GS = 0,
