@@ -7,9 +7,9 @@ XMN1A m1 ih VSS VSS sg13_lv_nmos w=1u l=4u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u p
 XMN1B ih ih m1 VSS sg13_lv_nmos w=32u l=2u ng=1 m=1 as=10.88p ad=10.88p ps=64.68u pd=64.68u ; ih diode, upper: W/L 64 x lower; L = 2u for DIBL, so the copy's gain stays within 0.5 % at V(it) up to 0.9 V (1u: clip_out_half 3 % high at ff_hot)
 XMN2A m2 ih VSS VSS sg13_lv_nmos w=1u l=4u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; ih copy, lower: matches MN1A
 XMN2B n2 ih m2 VSS sg13_lv_nmos w=32u l=2u ng=1 m=1 as=10.88p ad=10.88p ps=64.68u pd=64.68u ; ih copy, upper: matches MN1B
-XMN2C it ih n2 VSS sg13_lv_nmos w=128u l=1u ng=1 m=1 as=43.52p ad=43.52p ps=256.68u pd=256.68u ; ih copy, cascode: W/L 8 x MN2B, so n2 sits near 0.1 V above MN2B's saturation edge and no longer follows V(it) (line 0.59..1.99 % without it); 64u left module 4 in triode at ss, 85 C, 1.08 V
+XMN2C it ih n2 VSS sg13_lv_nmos w=128u l=1u ng=1 m=1 as=43.52p ad=43.52p ps=256.68u pd=256.68u ; ih copy, cascode: W/L 8 x MN2B, gate on the ih diode, so n2 stays a weak-inversion step below V(ih) whatever V(it) does (line 0.59..1.99 % without it); 64u gave 1.78 % at ss_cold, 85 C
 * g = max(ih - it, 0)
-XMP1 it it VDD VDD sg13_lv_pmos w=8u l=10u ng=1 m=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u ; g diode: W/L 0.8 leaves the cascode MN2C its V_DS at 1.08 V (4u: module 4 1.8 % line at ss, 85 C); 12u gave 0.72 % line but a 0.98 % floor
+XMP1 it it VDD VDD sg13_lv_pmos w=8u l=10u ng=1 m=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u ; g diode: W/L 0.8 lifts V(it) so MN2C keeps its V_DS at 1.08 V (4u: module 4 in triode at ss, 85 C); 12u gave 0.72 % line but a 0.98 % floor
 XMP2 y it VDD VDD sg13_lv_pmos w=8u l=10u ng=1 m=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u ; g copy into the clip stack: same as MP1; goes into triode when g > il
 * clip stack, min(g, il)
 XMN3A m3 y s3 VSS sg13_lv_nmos w=1u l=10u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; g diode, lower: W/L 0.1 (off mirror, hot-end floor); 0.05 left the clip knee 3 % soft at 1.08 V
