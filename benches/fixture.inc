@@ -2,7 +2,7 @@
 RSUP vsrc vdd_ip 10
 XDUT vdd_ip 0 out m0 m1 m2 m3 m4 m5
 + w1_0 w1_1 w1_2 w1_3 w1_4 w2_0 w2_1 w2_2 w2_3 w2_4
-+ w3_0 w3_1 w3_2 w3_3 w3_4 w4_0 w4_1 w4_2 w4_3 w4_4 lietrim
++ w3_0 w3_1 w3_2 w3_3 w3_4 w4_0 w4_1 w4_2 w4_3 w4_4 pd lietrim
 * code pins, v(vsrc) or 0 through 1 kOhm, so they ramp with the supply
 * Keep the VC<pin> source names, because the trim alters them to set each bit without
 * parsing the circuit again.
@@ -84,3 +84,8 @@ RW43 dw43 w4_3 1k
 VCW44 cw44 0 {floor(w4code/16)-2*floor(w4code/32)}
 BW44 dw44 0 V=v(cw44)*v(vsrc)
 RW44 dw44 w4_4 1k
+* power-down pin, driven as the code pins; 0 = running
+* A deck powers down by "alter vpd dc=1", or by "alter @vpd[pwl]" for a pulse in a transient.
+VPD cpd 0 DC 0 PWL(0 0 1 0)
+BPD dpd 0 V=v(cpd)*v(vsrc)
+RPD dpd pd 1k

@@ -48,7 +48,7 @@ VIW4 iw4c iws4 0
 
 * ---- summing mirror, ideal 1 uA for u
 IREFC irefc 0 1u
-XSM vsrc 0 irefc iws1 iws2 iws3 iws4 bm0 bm1 bm2 bm3 bm4 bm5 outc sum_mirror
+XSM vsrc 0 irefc iws1 iws2 iws3 iws4 bm0 bm1 bm2 bm3 bm4 bm5 outc 0 vsrc sum_mirror
 VOUTC outc 0 0.6
 
 * ---- bit drivers, as in the fixture

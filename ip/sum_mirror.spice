@@ -1,5 +1,5 @@
 * sum_mirror, figures schematic from its block bench and sizing runs
-.subckt sum_mirror VDD VSS iref iw1 iw2 iw3 iw4 main0 main1 main2 main3 main4 main5 OUT
+.subckt sum_mirror VDD VSS iref iw1 iw2 iw3 iw4 main0 main1 main2 main3 main4 main5 OUT pd pdb
 
 * ---- PMOS input diode, 20 units
 * 20 units put the typical die's trimmed code near 32 (18 units gave 21 at tt, 8 at ff_hot).
@@ -72,6 +72,17 @@ XMN2  n2   sum  VSS VSS sg13_lv_nmos w=2u l=2u ng=1 m=4 as=0.68p ad=0.68p ps=4.6
 * input cascode as the output ones, ratio 0.16..0.44 % above 4
 XMNC1 sum  vcn  n1  VSS sg13_lv_nmos w=32u l=4u ng=1 m=1 as=10.88p ad=10.88p ps=64.68u pd=64.68u
 XMNC2 OUT  vcn  n2  VSS sg13_lv_nmos w=32u l=4u ng=1 m=4 as=10.88p ad=10.88p ps=64.68u pd=64.68u
+
+* ---- power-down: every gate line to its off rail, the summing node to VSS
+* Long clamps, because in normal operation each leaks into its node (an NMOS of 0.3u/2u on a
+* 0.4 V node leaked about 3 nA at ff, 85 C; 0.3u/20u about 60 pA).
+XMPDI iref pdb VDD VDD sg13_lv_pmos w=0.3u l=2u ng=1 m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u  ; input diode and every PMOS leg off
+XMPDV vcp  pdb VDD VDD sg13_lv_pmos w=0.3u l=2u ng=1 m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u  ; PMOS cascodes off
+XMNDV vcn  pd  VSS VSS sg13_lv_nmos w=0.3u l=20u ng=1 m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; NMOS cascodes and MNS off, so OUT passes leakage only
+XMNDS sum  pd  VSS VSS sg13_lv_nmos w=0.3u l=20u ng=1 m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; summing node and with it every iw pin at VSS
+* The output cascode's source goes to VDD, so that its V_GS is -V(OUT). With only its gate at
+* VSS the stack passed 56 nA from OUT at ff, 85 C, 0.9 V (a series switch under it: 45 nA).
+XMPDN n2   pdb VDD VDD sg13_lv_pmos w=0.3u l=2u ng=1 m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u  ; OUT leakage 0.3 nA at ff, 85 C, 0.9 V
 
 * ---- port wire loads until drawn
 XCW1  iref VSS cparasitic c=5f

@@ -91,14 +91,15 @@ def err_pct(value, ref):
     return (_array(value, "value") - r) / r * 100.0
 
 
-def settle_time(t, y, t_from: float, tol: float = 0.01) -> float:
+def settle_time(t, y, t_from: float, tol: float = 0.01, final: float | None = None) -> float:
     """Time after t_from from which y stays within tol (relative) of its final value (the
-    last sample), in the units of t; 0 if already settled at t_from.
+    last sample, or final where given), in the units of t; 0 if already settled at t_from.
 
     The record from t_from on (with the value at t_from interpolated) is searched for the
     last sample outside the band final*(1 +- tol); the settling instant is where the
     straight line to the next sample crosses the band's edge. t must be strictly
-    ascending, t_from inside t, the final value positive and tol positive.
+    ascending, t_from inside t, the final value positive and tol positive. With a given
+    final value the last sample must lie inside the band, or ValueError.
     """
     tt = _array(t, "t")
     yy = _array(y, "y")
@@ -110,7 +111,7 @@ def settle_time(t, y, t_from: float, tol: float = 0.01) -> float:
     tol = _scalar(tol, "tol")
     if tol <= 0:
         raise ValueError(f"tol = {tol!r} must be positive")
-    final = _reference(yy[-1], "final value y[-1]")
+    final = _reference(yy[-1] if final is None else final, "final value")
     band = tol * final
     keep = tt > t0
     ts = np.concatenate(([t0], tt[keep]))
@@ -118,7 +119,9 @@ def settle_time(t, y, t_from: float, tol: float = 0.01) -> float:
     outside = np.flatnonzero(np.abs(ys - final) > band)
     if outside.size == 0:
         return 0.0
-    i = int(outside[-1])  # the last sample is the final value, so i + 1 exists
+    i = int(outside[-1])
+    if i == ys.size - 1:
+        raise ValueError(f"y ends outside the band {final!r} +- {band!r}: it never settles")
     edge = final + band if ys[i] > final else final - band
     t_cross = ts[i] + (edge - ys[i]) * (ts[i + 1] - ts[i]) / (ys[i + 1] - ys[i])
     return float(t_cross - t0)
@@ -409,6 +412,40 @@ def _bench_settle(files: Sequence[str], opts) -> dict[str, float]:
     return {
         "settle_us": settle_time(t, i, opts.t_from, opts.tol) * 1e6,
         opts.end_name: end * 1e6,
+    }
+
+
+def _wake_options(p: argparse.ArgumentParser) -> None:
+    p.add_argument("--t-ramp", type=float, required=True,
+                   help="time of the reference reading, after the supply ramp, s")
+    p.add_argument("--t-wake", type=float, required=True, help="pd released, s")
+    p.add_argument("--t-drop", type=float, required=True,
+                   help="supply dropout begins (the wake-up window ends), s")
+    p.add_argument("--t-back", type=float, required=True, help="supply back up, s")
+    p.add_argument("--tol", type=float, default=0.01, help="wake-up band (default 0.01)")
+    _negate_option(p)
+
+
+@bench("wake", "transient: FILE holds time (s), output current (A) and the start-up devices'"
+       " currents (A); each end against the reference after the ramp", _wake_options)
+def _bench_wake(files: Sequence[str], opts) -> dict[str, float]:
+    t, i, *kicks = read_wrdata(files[0], 4)
+    i = i * _sign(opts)
+    _ascending_time(t)
+    if not t[0] < opts.t_ramp < opts.t_wake < opts.t_drop < opts.t_back < t[-1]:
+        raise ValueError("wake: the times must rise: start, ramp, wake, drop, back, end")
+    ref = float(np.interp(opts.t_ramp, t, i))
+    wake = t <= opts.t_drop
+    before_drop = float(np.interp(opts.t_drop, t, i))
+    ends = (opts.t_ramp, opts.t_drop, t[-1])
+    kick = max(abs(float(np.interp(te, t, k))) for te in ends for k in kicks)
+    return {
+        "i_ramp_ua": ref * 1e6,
+        "wake_us": settle_time(t[wake], i[wake], opts.t_wake, opts.tol, final=ref) * 1e6,
+        "wake_end_pct": abs(before_drop / ref - 1) * 100,
+        "drop_us": settle_time(t, i, opts.t_back, opts.tol, final=ref) * 1e6,
+        "drop_end_pct": abs(float(i[-1]) / ref - 1) * 100,
+        "kick_na": kick * 1e9,
     }
 
 

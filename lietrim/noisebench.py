@@ -27,7 +27,7 @@ F_FLICKER = 10.0
 F_WHITE = 100e3
 RANKED = (10.0, 100e3)
 TOP = 6
-CELLS = ("ltc_source", "htc_source", "clip_module", "weight_dac", "sum_mirror")
+CELLS = ("ltc_source", "htc_source", "clip_module", "weight_dac", "sum_mirror", "pd_inv")
 
 _TEMP_LINE = re.compile(r"Doing analysis at TEMP = ([-+0-9.eE]+)")
 

@@ -10,7 +10,8 @@ from typing import Sequence
 
 import numpy as np
 
-from lietrim.curves import MAIN_FULL, N_MODULES, WEIGHT_FULL, CurveError, Curves
+from lietrim.curves import (MAIN_FULL, N_MAIN_BITS, N_MODULES, N_WEIGHT_BITS, WEIGHT_FULL, CurveError,
+                            Curves)
 
 TARGET_A = 20e-6
 T_COLD_C = -40.0
@@ -26,7 +27,7 @@ CENTRE = 0.5
 SATURATED = 0.95
 ROUND_MARGIN = 0.5
 
-POLISH_CODES = 3
+POLISH_CODES = 6
 ROOM_WINDOW_PCT = 0.8
 TIE_PCT = 0.02
 BOUND_GAIN_PCT = 0.1
@@ -114,47 +115,59 @@ def deviation_pct(out: np.ndarray, target: float) -> np.ndarray:
 
 
 def polish(curves: Curves, main_code: int, weight_codes: Sequence[int], modules_on: Sequence[int],
-           target: float = TARGET_A, descending: bool = False) -> Polish:
+           target: float = TARGET_A, descending: bool = False, hold_main: bool = False) -> Polish:
     """Step 4 on curves cut to the range. Candidates: the main code and the weights of
     modules_on, each within POLISH_CODES of the given codes; other modules keep theirs.
     Among those holding 27 C within ROOM_WINDOW_PCT, worsts within TIE_PCT of the least
     tie, and the tie goes in turn to the least deviation from the predicted 27 C value,
     the smaller second-worst point, the nearer 27 C value, the smaller code change and
     the lower codes. `descending` enumerates the candidates the other way round, so a
-    test can show that the order decides nothing."""
+    test can show that the order decides nothing; `hold_main` keeps the main code.
+
+    All candidates (13^5 at most) are predicted at once, a main code at a time. Each bit
+    is added in the order of Curves.predict, so every figure is the same number that
+    predict() would give, and exact ties stay exact."""
     room = curves.index_of(T_ROOM_C)
     start = (int(main_code),) + tuple(int(c) for c in weight_codes)
-    ranges = [_near(start[0], MAIN_FULL)]
+    ranges = [[start[0]] if hold_main else _near(start[0], MAIN_FULL)]
     for n in range(1, N_MODULES + 1):
         ranges.append(_near(start[n], WEIGHT_FULL) if n in modules_on else [start[n]])
     if descending:
         ranges = [r[::-1] for r in ranges]
+    weights = np.array(list(itertools.product(*ranges[1:])), dtype=int).reshape(-1, N_MODULES)
 
-    best_key, best = None, None
-    rows = []
-    for combo in itertools.product(*ranges):
-        out = curves.predict(combo[0], combo[1:])
-        room_err = (out[room] - target) / target * 100.0
-        if abs(room_err) > ROOM_WINDOW_PCT:
+    parts = []
+    for main in ranges[0]:
+        combos = np.column_stack([np.full(len(weights), main), weights])
+        out = np.tile(curves.i0, (len(combos), 1))
+        for k in range(N_MAIN_BITS):
+            out += ((main >> k) & 1) * curves.m[k]
+        for n in range(1, N_MODULES + 1):
+            for j in range(N_WEIGHT_BITS):
+                out += ((combos[:, n] >> j) & 1)[:, None] * curves.w[n - 1, j]
+        room_err = (out[:, room] - target) / target * 100.0
+        keep = np.abs(room_err) <= ROOM_WINDOW_PCT
+        if not np.any(keep):
             continue
-        dev = np.sort(deviation_pct(out, target))[::-1]
-        tempco = float(np.max(np.abs(out - out[room])) / out[room] * 100.0)
-        change = sum(abs(a - b) for a, b in zip(combo, start))
-        rows.append((float(dev[0]), tempco, float(dev[1]), abs(room_err), change, combo, room_err))
-    if not rows:
+        out, combos, room_err = out[keep], combos[keep], room_err[keep]
+        dev = np.sort(deviation_pct(out, target), axis=1)
+        tempco = np.max(np.abs(out - out[:, room:room + 1]), axis=1) / out[:, room] * 100.0
+        change = np.sum(np.abs(combos - np.array(start)), axis=1)
+        parts.append((dev[:, -1], tempco, dev[:, -2], np.abs(room_err), change, combos, room_err))
+    if not parts:
         raise TrimError("step 4", f"no main code and weights within {POLISH_CODES} codes of"
                                   f" steps 1 to 3 hold {T_ROOM_C:g} C within"
                                   f" {ROOM_WINDOW_PCT} % of target")
-    least = min(r[0] for r in rows)
-    for row in rows:
-        if row[0] > least + TIE_PCT:
-            continue
-        key = row[1:6]
-        if best_key is None or key < best_key:
-            best_key, best = key, row
-    worst, tempco, _, _, _, combo, room_err = best
-    return Polish(main_code=combo[0], weight_codes=tuple(combo[1:]), worst_pct=worst,
-                  tempco_pct=tempco, room_err_pct=room_err)
+    worst, tempco, second, room_abs, change, combos, room_err = (
+        np.concatenate([p[i] for p in parts]) for i in range(7))
+    tie = np.flatnonzero(worst <= np.min(worst) + TIE_PCT)
+    keys = tuple(combos[tie, c] for c in range(N_MODULES, -1, -1))
+    order = np.lexsort(keys + (change[tie], room_abs[tie], second[tie], tempco[tie]))
+    best = tie[order[0]]
+    return Polish(main_code=int(combos[best, 0]),
+                  weight_codes=tuple(int(c) for c in combos[best, 1:]),
+                  worst_pct=float(worst[best]), tempco_pct=float(tempco[best]),
+                  room_err_pct=float(room_err[best]))
 
 
 def _near(code: int, full: int) -> list[int]:
@@ -165,19 +178,29 @@ def check_bounds(curves: Curves, result: Polish, modules_on: Sequence[int],
                  target: float = TARGET_A) -> None:
     """Stop where a code sits at a bound, one code past it would lower the predicted worst
     by more than BOUND_GAIN_PCT, and the worst exceeds BOUND_WORST_PCT: a reversed slope or
-    a saturated weight that no bounded choice can show."""
+    a saturated weight that no bounded choice can show.
+
+    One code past the bound is judged with the polish's freedom for the other codes: the
+    code is held one LSB past its bound and the rest polished again about the result. Held
+    alone, the 6-code polish had already bent the other weights round a reversed coldest
+    module, so one code past gained under 0.1 % while the worst stood at 3.2 %."""
     if result.worst_pct <= BOUND_WORST_PCT:
         return
-    out = curves.predict(result.main_code, result.weight_codes)
-    steps = [("main", "main code", result.main_code, MAIN_FULL, curves.U())]
+    codes = (result.main_code,) + tuple(result.weight_codes)
+    steps = [("main", "main code", 0, MAIN_FULL, curves.U())]
     for n in modules_on:
-        steps.append((f"module {n}", "weight", result.weight_codes[n - 1], WEIGHT_FULL,
-                      curves.F(n)))
-    for segment, what, code, full, lsb in steps:
+        steps.append((f"module {n}", "weight", n, WEIGHT_FULL, curves.F(n)))
+    for segment, what, slot, full, lsb in steps:
         for bound, sign in ((0, -1.0), (full, 1.0)):
-            if code != bound:
+            if codes[slot] != bound:
                 continue
-            past = float(np.max(deviation_pct(out + sign * lsb, target)))
+            shifted = dataclasses.replace(curves, i0=curves.i0 + sign * lsb)
+            free = [n for n in modules_on if n != slot]
+            try:
+                past = polish(shifted, result.main_code, result.weight_codes, free, target,
+                              hold_main=(slot == 0)).worst_pct
+            except TrimError:
+                continue  # no candidate one code past holds 27 C: the bound costs nothing
             if result.worst_pct - past > BOUND_GAIN_PCT:
                 kind = "slope of reversed sign" if sign < 0 else "beyond full scale"
                 raise TrimError(segment, f"{what} at its bound {bound} leaves a worst deviation"
@@ -201,7 +224,7 @@ def trim(curves: Curves, target: float = TARGET_A) -> TrimResult:
        weight that puts the output on target where its g = 1/2, the weights above it held.
     3. The coldest module that is on at -40 C gets the code of least worst deviation over
        its own span, from its turn-on down to -40 C. Modules off at -40 C keep 0.
-    4. The main code and the on modules' weights, each within 3 codes of steps 1 to 3: of
+    4. The main code and the on modules' weights, each within 6 codes of steps 1 to 3: of
        the combinations that hold 27 C within 0.8 % of target, the one with the least worst
        deviation over the range (ties broken as in `polish`).
 

@@ -141,6 +141,8 @@ def figures(sweeps: dict[float, tuple[np.ndarray, np.ndarray]]) -> dict[str, flo
         "tc_1v2_pct": measure.worst_dev_pct(i12, i27),
         "tc_1v08_pct": measure.worst_dev_pct(sweeps[1.08][1], i27),
         "tc_1v32_pct": measure.worst_dev_pct(sweeps[1.32][1], i27),
+        "line_trimmed_pct": float(max(np.max(np.abs(sweeps[v][1] / i12 - 1))
+                                      for v in (1.08, 1.32)) * 100),
     }
 
 

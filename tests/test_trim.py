@@ -198,42 +198,44 @@ ZERO = np.zeros_like(GRID)
 
 
 @pytest.mark.parametrize("hot, cold, profile, worst_at", [
-    # hot +1.2 %, cold -2.0 %, module 1 acting cold: main -1 (hot 0.7, 27 C -0.5) and
-    # w1 +3 (cold -2.5 + 1.5 = -1.0); worst 1.0 % at the cold end
-    (1.2, -2.0, COLD, "cold"),
-    # the mirror: hot -2.0 %, cold +1.2 %, module 1 acting hot; worst 1.0 % at the hot end
-    (-2.0, 1.2, HOT, "hot"),
+    # hot +1.2 %, cold -2.0 %, module 1 acting cold: main -1 (hot 0.7, 27 C -0.5) and w1
+    # +4, +5 or +6 (cold -0.5, 0.0, +0.5) all leave the hot 0.7 % as the worst; main -2
+    # would put 27 C at -1.0 %. Tempco, second-worst and 27 C tie, so the smallest change
+    # wins: w1 +4. With 3 codes the cold end kept the worst (w1 +3, 1.0 %).
+    (1.2, -2.0, COLD, "hot"),
+    # the mirror: hot -2.0 %, cold +1.2 %, module 1 acting hot; worst 0.7 % at the cold end
+    (-2.0, 1.2, HOT, "cold"),
 ])
 def test_polish_worked_by_hand_in_both_orders(hot, cold, profile, worst_at):
     err = np.where(HOT, hot, np.where(COLD, cold, 0.0))
     curves = separable(err, 0.5, (0.5, 0, 0, 0), (profile, ZERO, ZERO, ZERO))
     for descending in (False, True):
         res = polish(curves, 32, (10, 10, 10, 10), [1], descending=descending)
-        assert (res.main_code, res.weight_codes) == (31, (13, 10, 10, 10))
-        assert res.worst_pct == pytest.approx(1.0, abs=1e-9)
+        assert (res.main_code, res.weight_codes) == (31, (14, 10, 10, 10))
+        assert res.worst_pct == pytest.approx(0.7, abs=1e-9)
         assert res.room_err_pct == pytest.approx(-0.5, abs=1e-9)
         out = curves.predict(res.main_code, res.weight_codes)
         dev = (out - TARGET) / TARGET * 100
         where = HOT if worst_at == "hot" else COLD
-        assert np.max(np.abs(dev[where])) == pytest.approx(1.0, abs=1e-9)
+        assert np.max(np.abs(dev[where])) == pytest.approx(0.7, abs=1e-9)
 
 
-def test_polish_three_way_tie_goes_to_the_least_tempco_in_both_orders():
-    # main 1 % a code and 27 C at +0.35 %: only main 32 holds 27 C within 0.8 %.
-    # hot +0.4 % is fixed; cold -0.45 % + 0.1 % a w2 code. w2 +1, +2, +3 leave the cold
-    # end at -0.35, -0.25, -0.15 %: all three worsts are the hot 0.40 % (w2 +0 gives 0.45).
-    # Their deviations from the 27 C value are 0.70, 0.60 and 0.50 % (of 1.0035): +3 wins.
+def test_polish_six_way_tie_goes_to_the_least_tempco_in_both_orders():
+    # main 1 % a code and 27 C at +0.35 %: only main 32 holds 27 C within 0.8 % at its best.
+    # hot +0.4 % is fixed; cold -0.45 % + 0.1 % a w2 code. w2 +1 to +6 leave the cold end
+    # at -0.35 to +0.15 %: all six worsts are the hot 0.40 % (w2 +0 gives 0.45). Their
+    # deviations from the 27 C value fall from 0.70 to 0.20 % (of 1.0035): +6 wins.
     err = np.where(HOT, 0.4, np.where(COLD, -0.45, 0.35))
     curves = separable(err, 1.0, (0, 0.1, 0, 0), (ZERO, COLD, ZERO, ZERO))
     for descending in (False, True):
         res = polish(curves, 32, (10, 10, 10, 10), [2], descending=descending)
-        assert (res.main_code, res.weight_codes) == (32, (10, 13, 10, 10))
+        assert (res.main_code, res.weight_codes) == (32, (10, 16, 10, 10))
         assert res.worst_pct == pytest.approx(0.40, abs=1e-9)
-        assert res.tempco_pct == pytest.approx(0.50 / 1.0035, abs=1e-6)
+        assert res.tempco_pct == pytest.approx(0.20 / 1.0035, abs=1e-6)
 
 
 def test_polish_full_tie_goes_to_the_smallest_change_in_both_orders():
-    # module 2 acts at -40 C alone, where w2 -3..+3 stays within 0.03 % while the hot end
+    # module 2 acts at -40 C alone, where w2 -6..+6 stays within 0.06 % while the hot end
     # sits at 0.6 %: worst, tempco, second-worst and 27 C all tie, and the code change
     # decides: w2 unchanged.
     coldest = np.isclose(GRID, -40.0)
@@ -253,8 +255,18 @@ def test_polish_keeps_27c_inside_its_window():
     assert abs(res.room_err_pct) <= 0.8
 
 
-def test_polish_without_a_combination_in_the_window_stops():
+def test_polish_reaches_six_main_codes_for_27c():
+    # 27 C at +3.0 % and 0.5 % a main code: main -6 puts every point on target
     err = np.full(GRID.shape, 3.0)
+    curves = separable(err, 0.5, (0, 0, 0, 0), (ZERO, ZERO, ZERO, ZERO))
+    res = polish(curves, 32, (10, 10, 10, 10), [])
+    assert res.main_code == 26
+    assert res.worst_pct == pytest.approx(0.0, abs=1e-9)
+
+
+def test_polish_without_a_combination_in_the_window_stops():
+    # 27 C at +4.0 %: six main codes reach +1.0 %, outside the 0.8 % window
+    err = np.full(GRID.shape, 4.0)
     curves = separable(err, 0.5, (0, 0, 0, 0), (ZERO, ZERO, ZERO, ZERO))
     with pytest.raises(TrimError) as err_info:
         polish(curves, 32, (10, 10, 10, 10), [])
@@ -279,14 +291,15 @@ def test_bound_check_needs_both_a_gain_and_a_large_worst():
 
 
 def test_first_cut_sample_9_polish_takes_the_worst_under_1_percent():
-    # steps 1 to 3 leave w2 at 8 (13 at tt) and 1.35 % predicted; step 4 gives 0.85 %
+    # steps 1 to 3 leave w2 at 8 (13 at tt) and 1.35 % predicted; step 4 gives 0.68 %
+    # (0.85 % with the first release's 3-code window)
     # the first cut's main trim had an 18-unit input diode
     curves = Curves.load(ROOT / "tests" / "cases" / "first_cut_sample9.csv")
     res = trim(dataclasses.replace(curves, divisor=18))
     assert (res.first_main, res.first_weights) == (20, (18, 8, 22, 0))
     assert res.first_worst_pct == pytest.approx(1.35, abs=0.01)
-    assert (res.main_code, res.weight_codes) == (20, (17, 10, 19, 0))
-    assert res.worst_pct == pytest.approx(0.85, abs=0.01)
+    assert (res.main_code, res.weight_codes) == (21, (15, 11, 16, 0))
+    assert res.worst_pct == pytest.approx(0.68, abs=0.01)
 
 
 # ---- curves in and out

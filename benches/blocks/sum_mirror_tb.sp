@@ -35,7 +35,7 @@ Rm5 ms5 main5 1k
 * OUT held at 0.6 V
 VOUT OUT 0 0.6
 
-X1 VDD 0 iref iw1 iw2 iw3 iw4 main0 main1 main2 main3 main4 main5 OUT sum_mirror
+X1 VDD 0 iref iw1 iw2 iw3 iw4 main0 main1 main2 main3 main4 main5 OUT 0 VDD sum_mirror
 
 .option method=gear reltol=1e-4
 .control

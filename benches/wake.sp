@@ -1,0 +1,33 @@
+Lietrim ramp, power-down, wake-up and supply dropout, each end against the ramp value
+.include ip/lietrim.spice
+.include benches/fixture.inc
+.param mcode=32 w1code=8 w2code=8 w3code=8 w4code=8
+* ramp to 10 us, dropout to 0 V from 160 to 167 us with 1 us edges
+Vsup vsrc 0 PWL(0 0 10u {vdd} 160u {vdd} 161u 0 166u 0 167u {vdd})
+* load, PMOS diode on the supply
+XMLD ld ld vsrc vsrc sg13_lv_pmos w=10u l=1u as=3p ad=3p ps=20.6u pd=20.6u
+VPRB ld out 0
+
+* copies of both start-up kick devices at their loops' voltages
+EKLD kld 0 xdut.xltc.pg 0 1
+EKLG klg 0 xdut.xltc.st 0 1
+EKLS kls 0 xdut.xltc.g 0 1
+VKL kld kldi 0
+XKL kldi klg kls 0 sg13_lv_nmos w=0.3u l=2u ng=1 m=1 as=0.1p ad=0.1p ps=1.2u pd=1.2u
+EKHD khd 0 xdut.xhtc.pb 0 1
+EKHG khg 0 xdut.xhtc.st 0 1
+EKHS khs 0 xdut.xhtc.x 0 1
+VKH khd khdi 0
+XKH khdi khg khs 0 sg13_lv_nmos w=0.15u l=20u ng=1 m=1 as=0.05p ad=0.05p ps=0.9u pd=0.9u
+
+.control
+* power-down from 60 to 100 us, 1 ns edges
+alter @vpd[pwl] = [ 0 0 60u 0 60.001u 1 100u 1 100.001u 0 ]
+tran 20n 230u
+set wr_singlescale
+let iout = vprb#branch
+let kick_ltc = vkl#branch
+let kick_htc = vkh#branch
+wrdata wake.dat iout kick_ltc kick_htc
+.endc
+.end
