@@ -28,8 +28,15 @@ LAYOUTS := ltc_source htc_source clip_module weight_dac
 setup:
 	$(PYTHON) -m pip install -q --disable-pip-version-check -r requirements.txt
 
+# signoff prints a bench's output when it ends, so the trim bench's progress lines are shown
+# from its log while it runs
 run: setup layout
-	signoff sim signoff/lietrim.toml trim --corner tt --samples 0 --out build/run
+	@log=build/run/spec/trim/tt/command.log; rm -rf build/run; \
+	signoff sim signoff/lietrim.toml trim --corner tt --samples 0 --out build/run & pid=$$!; \
+	seen=""; while kill -0 $$pid 2>/dev/null; do \
+	  sleep 5; now=$$(grep '^# sweep' $$log 2>/dev/null | tail -n 1); \
+	  if [ -n "$$now" ] && [ "$$now" != "$$seen" ]; then echo "$$now"; seen="$$now"; fi; \
+	done; wait $$pid
 
 test: setup pytest rules signoff
 

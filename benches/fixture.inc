@@ -5,23 +5,24 @@ XDUT vdd_ip 0 out m0 m1 m2 m3 m4 m5
 + w3_0 w3_1 w3_2 w3_3 w3_4 w4_0 w4_1 w4_2 w4_3 w4_4 pd lietrim
 * code pins, v(vsrc) or 0 through 1 kOhm, so they ramp with the supply
 * Keep the VC<pin> source names, because the trim alters them to set each bit without
-* parsing the circuit again.
-VCM0 cm0 0 {floor(mcode/1)-2*floor(mcode/2)}
+* parsing the circuit again. The main bits also hold their level as a PWL, which a
+* transient can replace ("alter @vcm0[pwl]") to step the main code.
+VCM0 cm0 0 DC {floor(mcode/1)-2*floor(mcode/2)} PWL(0 {floor(mcode/1)-2*floor(mcode/2)} 1 {floor(mcode/1)-2*floor(mcode/2)})
 BM0 dm0 0 V=v(cm0)*v(vsrc)
 RM0 dm0 m0 1k
-VCM1 cm1 0 {floor(mcode/2)-2*floor(mcode/4)}
+VCM1 cm1 0 DC {floor(mcode/2)-2*floor(mcode/4)} PWL(0 {floor(mcode/2)-2*floor(mcode/4)} 1 {floor(mcode/2)-2*floor(mcode/4)})
 BM1 dm1 0 V=v(cm1)*v(vsrc)
 RM1 dm1 m1 1k
-VCM2 cm2 0 {floor(mcode/4)-2*floor(mcode/8)}
+VCM2 cm2 0 DC {floor(mcode/4)-2*floor(mcode/8)} PWL(0 {floor(mcode/4)-2*floor(mcode/8)} 1 {floor(mcode/4)-2*floor(mcode/8)})
 BM2 dm2 0 V=v(cm2)*v(vsrc)
 RM2 dm2 m2 1k
-VCM3 cm3 0 {floor(mcode/8)-2*floor(mcode/16)}
+VCM3 cm3 0 DC {floor(mcode/8)-2*floor(mcode/16)} PWL(0 {floor(mcode/8)-2*floor(mcode/16)} 1 {floor(mcode/8)-2*floor(mcode/16)})
 BM3 dm3 0 V=v(cm3)*v(vsrc)
 RM3 dm3 m3 1k
-VCM4 cm4 0 {floor(mcode/16)-2*floor(mcode/32)}
+VCM4 cm4 0 DC {floor(mcode/16)-2*floor(mcode/32)} PWL(0 {floor(mcode/16)-2*floor(mcode/32)} 1 {floor(mcode/16)-2*floor(mcode/32)})
 BM4 dm4 0 V=v(cm4)*v(vsrc)
 RM4 dm4 m4 1k
-VCM5 cm5 0 {floor(mcode/32)-2*floor(mcode/64)}
+VCM5 cm5 0 DC {floor(mcode/32)-2*floor(mcode/64)} PWL(0 {floor(mcode/32)-2*floor(mcode/64)} 1 {floor(mcode/32)-2*floor(mcode/64)})
 BM5 dm5 0 V=v(cm5)*v(vsrc)
 RM5 dm5 m5 1k
 VCW10 cw10 0 {floor(w1code/1)-2*floor(w1code/2)}
