@@ -1,215 +1,193 @@
 # clip_module layout
 import os
-import pya
+import sys
 
-ly = pya.Layout()
-ly.dbu = 0.001
-ly.technology_name = "sg13g2"
-top = ly.create_cell("clip_module")
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from centroid import check  # noqa: E402
+from primitives import (L, Mos, channel, finish, gate_line, gate_pad, pcell, pya, rect,  # noqa: E402
+                        stack, start, strip_end, stub)
 
-LAYERS = {"Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "Metal1": (8, 0),
-          "Via1": (19, 0), "Metal2": (10, 0), "NWell": (31, 0), "pSD": (14, 0),
-          "Metal1.text": (8, 25), "Metal2.text": (10, 25)}
-LAYER = {name: ly.layer(*ld) for name, ld in LAYERS.items()}
+top = start("clip_module")
+
+RISERS = ["VDD", "VSS"]
+riser_x = {net: 0.6 + 0.6 * i for i, net in enumerate(RISERS)}
+riser_y = {net: [] for net in RISERS}
+PORTS = ["ih", "it", "il", "iout", "pdb"]
+EDGE = 0.0
+
+# one channel between the NMOS row and the PMOS row; NMOS nets low, PMOS nets high
+CHANNEL = ["m1", "m2", "m4", "m5", "m7", "m3", "m6", "ih", "n2", "il", "s3", "s6", "iout", "VSS",
+           "it", "kn", "y", "pdb", "pd"]
+channel("B", 24.9, CHANNEL)
+
+# unit maps, one letter a self-cascode half (lower and upper device in one column)
+# Each mirror is split into two halves, so the diode and its copies share a centroid.
+TIER1 = "D1221D457754D"
+TIER2 = "D3663D"
+check("clip_module ih mirror", TIER1[:6], ["1", "2"], counts={"1": 2, "2": 2})
+check("clip_module il mirror", TIER1[5:], ["5", "4", "7"], counts={"4": 2, "5": 2, "7": 2})
+check("clip_module g mirror", TIER2, ["3", "6"], counts={"3": 2, "6": 2})
+PAIR = "D1221D"
+check("clip_module g pair", PAIR, ["1", "2"], counts={"1": 2, "2": 2})
+
+# gate, drain, lower source and middle node of each half
+TIER1_NETS = {"1": ("ih", "ih", "VSS", "m1"), "2": ("ih", "n2", "VSS", "m2"),
+              "4": ("il", "s3", "VSS", "m4"), "5": ("il", "il", "VSS", "m5"),
+              "7": ("il", "s6", "VSS", "m7")}
+TIER2_NETS = {"3": ("y", "y", "s3", "m3"), "6": ("y", "iout", "s6", "m6")}
+
+Y1 = 1.3                 # lower devices' bottom edge
+RAIL = (0.17, 0.83)      # bottom ptap's Metal1
 
 
-def rect(layer, x1, y1, x2, y2):
-    top.shapes(LAYER[layer]).insert(pya.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
-
-
-def device(kind, params, x, y, rotation=0):
-    cell = ly.create_cell(kind, "SG13_dev", params)
-    top.insert(pya.DCellInstArray(cell.cell_index(), pya.DTrans(rotation, False, x, y)))
-
-
-def via1(x, y):
-    rect("Via1", x - 0.095, y - 0.095, x + 0.095, y + 0.095)
-    rect("Metal1", x - 0.145, y - 0.145, x + 0.145, y + 0.145)
-    rect("Metal2", x - 0.145, y - 0.1, x + 0.145, y + 0.1)
-
-
-def poly_contact(x, y):
-    rect("Cont", x - 0.08, y - 0.08, x + 0.08, y + 0.08)
-
-
-def label(layer, x, y, text):
-    top.shapes(LAYER[layer + ".text"]).insert(pya.DText(text, x, y))
-
-
-# NMOS self-cascode column, lower device upright
-# The gate contact's Metal1 runs right to x + 2.3, where a Via1 can land.
-def nmos_column(x, y, lower_w, lower_l, upper_w, dummy=False):
-    lw, height = lower_w, lower_l + 0.68
-    device("nmos", {"w": f"{lower_w}u", "l": f"{lower_l}u", "ng": 1}, x + lw, y, 1)
-    ltop = y + height
-    yc = ltop + 0.27
-    yu = ltop + 0.70
-    device("nmos", {"w": f"{upper_w}u", "l": "1u", "ng": 1}, x, yu)
-    rect("GatPoly", x + lw + 0.08, y + height / 2, x + lw + 0.50, yu - 0.1)
-    rect("GatPoly", x + lw + 0.08, yc - 0.15, x + lw + 0.50, yc + 0.15)
-    poly_contact(x + lw + 0.33, yc)
-    rect("Metal1", x + lw + 0.20, yc - 0.13, x + 2.30, yc + 0.13)
+# NMOS self-cascode half: lower device turned on its side, upper device above it
+# The lower's top strip and the upper's source strip meet in Metal1 at the column's left edge,
+# and both gates share one poly riser with its contact in the 0.7 um gap between them. The two
+# halves of a mirror are joined at the middle node too, so that they are parallel devices.
+def half(x, lower, upper, nets):
+    lw, ll = lower
+    uw, ul = upper
+    low = Mos("nmos", f"{lw}u", f"{ll}u", x, Y1, rot=90, anchor="bottom")
+    ltop = low.act.top
+    yc, yu = ltop + 0.27, ltop + 0.70
+    up = Mos("nmos", f"{uw}u", f"{ul}u", x, yu + uw)
+    drain = up.strips[1]
+    gx = x + lw
+    gvx = x + 1.3 if ul >= 2 else gx + 0.33
+    rect("GatPoly", gx + 0.08, Y1 + (ltop - Y1) / 2, gx + 0.50, yu - 0.1)
+    rect("Cont", gx + 0.25, yc - 0.08, gx + 0.41, yc + 0.08)
     rect("Metal1", x + 0.07, ltop - 0.23, x + 0.23, yu + 0.2)
-    col = {"x": x, "y": y, "ltop": ltop, "yc": yc, "yu": yu, "top": yu + upper_w,
-           "drain": x + 1.53, "gate_via": x + 2.05}
-    if dummy:
-        # every terminal on the VSS rail below
-        rect("Metal1", x + 1.20, y - 0.5, x + 1.46, yc)
-        rect("Metal1", x + lw - 0.1, ltop - 0.23, x + 1.46, ltop - 0.07)
-        rect("Metal1", x + 0.3, y - 0.5, x + 0.7, y + 0.2)
-        diode(col)
-    return col
-
-
-def diode(col):
-    rect("Metal1", col["x"] + 1.45, col["yc"], col["x"] + 1.61, col["yu"] + 0.2)
-
-
-def riser(col, y):
-    rect("Metal1", col["x"] + 1.40, col["top"] - 0.2, col["x"] + 1.66, y + 0.145)
-    via1(col["drain"], y)
-
-
-PITCH = 2.6
-X0 = 1.0
-
-# tier 1, ih pair and il trio
-Y1 = 1.30
-device("ptap1", {"w": "21.4u", "l": "1u"}, X0 - 0.8, 0.0)
-tier1 = []
-for i, name in enumerate(["dummy", "MN1", "MN2", "dummy", "MN4", "MN5", "MN7", "dummy"]):
-    col = nmos_column(X0 + i * PITCH, Y1, 1.0, 4.0, 16.0, dummy=(name == "dummy"))
-    if name != "dummy":
-        rect("Metal1", col["x"] + 0.3, Y1 - 0.5, col["x"] + 0.7, Y1 + 0.2)
-        via1(col["gate_via"], col["yc"])
-    tier1.append(col)
-mn1, mn2, mn4, mn5, mn7 = tier1[1], tier1[2], tier1[4], tier1[5], tier1[6]
-diode(mn1)
-diode(mn5)
-yc1 = mn1["yc"]
-rect("Metal2", X0 - 0.8, yc1 - 0.1, mn2["gate_via"] + 0.145, yc1 + 0.1)
-rect("Metal2", mn4["gate_via"] - 0.145, yc1 - 0.1, mn7["gate_via"] + 0.145, yc1 + 0.1)
-label("Metal2", X0 - 0.6, yc1, "ih")
-
-# channel between the tiers
-T_IL, T_S3, T_S6, T_IT = 23.20, 23.62, 24.04, 24.46
-RIGHT = X0 + 8 * PITCH + 0.2
-riser(mn5, T_IL)
-riser(mn4, T_S3)
-riser(mn7, T_S6)
-riser(mn2, T_IT)
-rect("Metal2", mn5["drain"] - 0.145, T_IL - 0.1, RIGHT, T_IL + 0.1)
-label("Metal2", RIGHT - 0.3, T_IL, "il")
-
-# tier 2, g stacks
-Y2 = 26.5
-device("ptap1", {"w": "10.9u", "l": "1u"}, X0 - 0.8, 25.2)
-tier2 = []
-for i, name in enumerate(["dummy", "MN3", "MN6", "dummy"]):
-    col = nmos_column(X0 + i * PITCH, Y2, 0.5, 10.0, 8.0, dummy=(name == "dummy"))
-    if name != "dummy":
-        via1(col["gate_via"], col["yc"])
-        rect("Metal1", col["x"], Y2 + 0.02, col["x"] + 0.5, Y2 + 0.29)
-        via1(col["x"] + 0.25, Y2 + 0.145)
-    tier2.append(col)
-mn3, mn6 = tier2[1], tier2[2]
-diode(mn3)
-
-# s3 and s6 under the g stacks
-rect("Metal2", mn4["drain"] + 0.145, T_S3 - 0.1, mn3["x"] + 0.15, T_S3 + 0.1)
-rect("Metal2", mn3["x"] + 0.15, T_S3 - 0.1, mn3["x"] + 0.35, Y2 + 0.145)
-rect("Metal2", mn7["drain"] + 0.145, T_S6 - 0.1, mn6["x"] + 0.15, T_S6 + 0.1)
-rect("Metal2", mn6["x"] + 0.15, T_S6 - 0.1, mn6["x"] + 0.35, Y2 + 0.145)
-
-# PMOS pair MP1, MP2 over an ntap
-PP = 2.2
-XP = X0 + 4 * PITCH + 1.8
-YP = 26.8
-YG = YP + 5.34
-device("ntap1", {"w": f"{3 * PP + 1.0}u", "l": "1u"}, XP, YP - 1.74)
-rect("NWell", XP - 0.7, YP - 2.1, XP + 3 * PP + 1.7, YP + 11.0)
-rect("pSD", XP - 0.3, YP - 0.18, XP + 3 * PP + 1.3, YP + 10.86)
-pmos = []
-for i, name in enumerate(["dummy", "MP1", "MP2", "dummy"]):
-    x = XP + i * PP
-    device("pmos", {"w": "1u", "l": "10u", "ng": 1}, x + 1.0, YP, 1)
-    yg = YG if name != "dummy" else YP + 1.0
-    rect("GatPoly", x + 1.08, yg - 0.15, x + 1.50, yg + 0.15)
-    poly_contact(x + 1.33, yg)
-    rect("Metal1", x + 1.20, yg - 0.13, x + 1.75, yg + 0.13)
-    rect("Metal1", x + 0.3, YP - 1.0, x + 0.7, YP + 0.2)
-    if name == "dummy":
-        rect("Metal1", x + 1.20, YP + 0.07, x + 1.46, YP + 10.61)
-        rect("Metal1", x + 0.9, YP + 0.07, x + 1.46, YP + 0.23)
-        rect("Metal1", x + 0.9, YP + 10.45, x + 1.46, YP + 10.61)
+    if nets is None:
+        # dummy, every terminal on VSS
+        rect("Metal1", x + 0.07, yc - 0.13, drain.right, yc + 0.13)
+        rect("Metal1", gx + 0.20, RAIL[0], gx + 0.46, yc)
+        rect("Metal1", drain.left, yc - 0.13, drain.right, yu + 0.2)
+        rect("Metal1", x + 0.1, RAIL[0], x + 0.4, Y1 + 0.23)
+        return up
+    gate, drain_net, source, middle = nets
+    rect("Metal1", gx + 0.20, yc - 0.13, gvx + 0.145, yc + 0.13)
+    stub(gvx, yc, "B", gate)
+    stub(x + 0.15, yc, "B", middle)
+    rect("Metal1", x + 0.005, ltop - 0.23, x + 0.295, yc)
+    if drain_net == gate:
+        rect("Metal1", gx + 0.20, yc - 0.13, drain.right, yc + 0.13)
+        rect("Metal1", drain.left, yc - 0.13, drain.right, yu + 0.2)
     else:
-        via1(x + 1.52, YG)
-    pmos.append(x)
-mp1, mp2 = pmos[1], pmos[2]
+        stub(*strip_end(drain, +1), "B", drain_net)
+    if source == "VSS":
+        rect("Metal1", x + 0.1, RAIL[0], x + 0.4, Y1 + 0.23)
+    else:
+        # the middle node's stub holds the column's left edge, so this one goes left of it
+        rect("Metal1", x - 0.6, Y1 + 0.02, x + 0.3, Y1 + 0.28)
+        stub(x - 0.45, Y1 + 0.15, "B", source)
+    return up
 
-# MP1 diode, supply labels, VSS rail
-rect("Metal1", mp1 + 1.20, YG, mp1 + 1.46, YP + 10.61)
-rect("Metal1", mp1 + 0.9, YP + 10.45, mp1 + 1.46, YP + 10.61)
-label("Metal1", XP + 0.5, YP - 1.24, "VDD")
-rect("Metal1", X0 - 0.8, 0.5, X0 - 0.4, 25.7)
-label("Metal1", X0 - 0.6, 0.5, "VSS")
 
-# it, MN2 drain to the PMOS gates
-X_IT = X0 + 4 * PITCH + 0.5
-rect("Metal2", mn2["drain"] - 0.145, T_IT - 0.1, RIGHT, T_IT + 0.1)
-rect("Metal2", X_IT - 0.1, T_IT - 0.1, X_IT + 0.1, YG + 0.1)
-rect("Metal2", X_IT - 0.1, YG - 0.1, mp2 + 1.665, YG + 0.1)
-label("Metal2", RIGHT - 0.3, T_IT, "it")
+# ---- tier 1, ih and il mirrors: 1u/4u lower, 32u/2u upper, as two halves
+X0 = 3.0
+x = X0
+for kind in TIER1:
+    up = half(x, (0.5, 4), (16, 2), TIER1_NETS.get(kind))
+    x += 3.3
+TIER1_TOP = up.act.top
 
-# y, MN3 diode to MP2 drain
-yc2 = mn3["yc"]
-rect("Metal1", mp2 + 0.3, YP + 10.45, mp2 + 0.7, yc2 + 0.145)
-via1(mp2 + 0.5, yc2)
-rect("Metal2", mn3["gate_via"] - 0.145, yc2 - 0.1, mp2 + 0.645, yc2 + 0.1)
+# ---- ih-copy cascode MN2C, eight 16u fingers
+x = up.act.right + 0.7
+dev = Mos("nmos", "128u", "1u", x, TIER1_TOP, ng=8)
+pads = [gate_pad(dev, g, -1) for g in dev.gates]
+gate_line(pads[0][0], pads[-1][0], dev.act.bottom, -1)
+stub(*pads[0], "B", "ih")
+for i, strip in enumerate(dev.strips):
+    stub(*strip_end(strip, +1), "B", "it" if i % 2 else "n2")
 
-# iout from MN6 drain
-T_IOUT = mn6["top"] + 0.6
-riser(mn6, T_IOUT)
-rect("Metal2", mn6["drain"] - 0.145, T_IOUT - 0.1, RIGHT, T_IOUT + 0.1)
-label("Metal2", RIGHT - 0.3, T_IOUT, "iout")
+# ---- keep-alive NMOS MNK on its side, gate contact on the right
+x = dev.act.right + 1.3
+dev = Mos("nmos", "0.15u", "16u", x, Y1, rot=90, anchor="bottom")
+source, drain = dev.strips
+ym = dev.act.center().y
+rect("GatPoly", dev.act.right, ym - 0.25, dev.act.right + 1.0, ym + 0.25)
+rect("Cont", dev.act.right + 0.67, ym - 0.08, dev.act.right + 0.83, ym + 0.08)
+stub(dev.act.right + 0.75, ym, "B", "il")
+stub(drain.center().x, drain.center().y, "B", "kn")
+rect("Metal1", source.center().x - 0.13, RAIL[0], source.center().x + 0.13, source.top)
 
-# keep-alive leg beside tier 2
-XNK, YNK = X0 + 4 * PITCH + 0.55, 25.9
-XPK, YPK = pmos[0] + 1.46, YP + 10.9
-XPK2, YPK2 = RIGHT - 0.31, YP + 1.4
-Y_KN = YNK + 16.59
-device("nmos", {"w": "0.15u", "l": "16u", "ng": 1}, XNK, YNK, 1)
-device("pmos", {"w": "0.3u", "l": "2u", "ng": 1}, XPK, YPK, 1)
-device("pmos", {"w": "0.15u", "l": "16u", "ng": 1}, XPK2, YPK2, 1)
-rect("NWell", XP - 0.7, YP - 2.1, RIGHT, YPK2 + 17.05)
-rect("pSD", XP - 0.3, YP - 0.18, XPK2 + 0.225, YPK2 + 16.92)
+# ---- tier 2, g mirror: 1u/10u lower, 16u/1u upper, as two halves
+x = dev.act.right + 1.8
+for kind in TIER2:
+    up = half(x, (0.5, 10), (8, 1), TIER2_NETS.get(kind))
+    x += 2.8
+N_RIGHT = up.act.right
 
-# MNK source and gate
-rect("Metal1", XNK - 1.15, YNK + 0.02, XNK - 0.02, YNK + 0.28)
-rect("GatPoly", XNK, YNK + 0.95, XNK + 0.45, YNK + 1.25)
-poly_contact(XNK + 0.30, YNK + 1.10)
-rect("Metal1", XNK + 0.17, T_IL, XNK + 0.43, YNK + 1.23)
-via1(XNK + 0.30, T_IL)
-rect("Metal2", XNK + 0.155, T_IL - 0.1, mn5["drain"], T_IL + 0.1)
+# ---- substrate ties, below the lower devices and above the upper ones
+for y, width in ((0.0, 1.0), (23.4, 0.6)):
+    tie = pcell("ptap1", w=f"{N_RIGHT + 0.5 - X0 + 0.5:.2f}u", l=f"{width}u")
+    top.insert(pya.DCellInstArray(tie.cell_index(), pya.DTrans(pya.DVector(X0 - 0.5, y))))
+    ym = y + width / 2
+    rect("Metal1", riser_x["VSS"] - 0.145, ym - 0.13, X0, ym + 0.13)
+    stack(riser_x["VSS"], ym)
+    riser_y["VSS"].append(ym)
 
-# kn net
-rect("Metal1", XNK - 0.28, Y_KN - 0.13, XPK2 - 0.56, Y_KN + 0.13)
-rect("Metal1", XPK - 0.26, YPK + 2.45, XPK, Y_KN)
-rect("GatPoly", XPK + 0.1, YPK + 0.9, XPK + 0.59, YPK + 1.2)
-poly_contact(XPK + 0.44, YPK + 1.05)
-rect("Metal1", XPK + 0.31, YPK + 0.92, XPK + 0.57, Y_KN)
-rect("GatPoly", XPK2 - 0.84, Y_KN - 0.15, XPK2 - 0.35, Y_KN + 0.15)
-poly_contact(XPK2 - 0.69, Y_KN)
+# ---- g pair MP1 (1) and MP2 (2), 8u/10u as two 4u halves, on their side
+P0 = 24.9 + 0.56 * len(CHANNEL) + 0.9
+VDD_Y = P0 + 10.68 + 1.5
+units = [Mos("pmos", "4u", "10u", X0 + 4.6 * i, P0, rot=90, anchor="bottom") for i in range(len(PAIR))]
+ym = units[0].gates[0].center().y
+for i, (kind, dev) in enumerate(zip(PAIR, units)):
+    drain, source = dev.strips
+    cx = dev.act.center().x
+    if kind != "D":
+        rect("Metal1", cx - 0.5, source.bottom, cx + 0.5, VDD_Y)
+        stub(cx, drain.center().y, "B", "it" if kind == "1" else "y")
+    if 1 <= i < len(PAIR) - 2:
+        gap = (dev.act.right + units[i + 1].act.left) / 2
+        rect("GatPoly", dev.act.right, ym - 0.3, units[i + 1].act.left, ym + 0.3)
+        rect("Cont", gap - 0.08, ym - 0.08, gap + 0.08, ym + 0.08)
+rect("Metal1", units[1].act.right + 0.17, ym - 0.13, units[-2].act.left - 0.17, ym + 0.13)
+stub((units[2].act.right + units[3].act.left) / 2, ym, "B", "it")
 
-# VDD of MPK and MPK2
-rect("Metal1", XPK - 0.26, YP + 10.5, XPK, YPK + 0.23)
-rect("Metal1", pmos[3] + 1.20, YPK2 + 0.02, XPK2 - 0.02, YPK2 + 0.28)
+# dummies tied to VDD outside
+for dev, side in ((units[0], -1), (units[-1], +1)):
+    edge = dev.act.left if side < 0 else dev.act.right
+    outer = edge + 0.3 * side
+    rect("GatPoly", edge, ym - 0.3, edge + 0.6 * side, ym + 0.3)
+    rect("Cont", outer - 0.08, ym - 0.08, outer + 0.08, ym + 0.08)
+    rect("Metal1", outer - 0.13, dev.strips[0].bottom, outer + 0.13, VDD_Y)
+    for strip in dev.strips:
+        rect("Metal1", outer, strip.bottom, edge - 0.1 * side, strip.top)
 
-# y from MPK2 drain
-via1(XPK2 - 0.15, YPK2 + 16.59)
-rect("Metal1", XPK2 - 0.295, YPK2 + 16.4, XPK2 - 0.005, YPK2 + 16.735)
-rect("Metal2", XPK2 - 0.25, yc2 - 0.1, XPK2 - 0.05, YPK2 + 16.69)
-rect("Metal2", mp2 + 0.5, yc2 - 0.1, XPK2 - 0.05, yc2 + 0.1)
+# ---- keep-alive PMOS MPK and MPK2, power-down clamps MCT and MCY
+SMALL = [("MPK", "0.6u", "2u", "kn", "kn", "VDD"), ("MCT", "0.3u", "2u", "it", "pdb", "VDD"),
+         ("MCY", "0.3u", "2u", "y", "pdb", "VSS"), ("MPK2", "0.15u", "16u", "y", "kn", "VDD")]
+x = units[-1].act.right + 1.0
+small_top = P0 + 10.68
+for name, w, l, drain_net, gate, source_net in SMALL:
+    dev = Mos("pmos", w, l, x, small_top)
+    source, drain = dev.strips
+    stub(*gate_pad(dev, dev.gates[0], -1), "B", gate)
+    stub(*strip_end(drain, -1), "B", drain_net)
+    if source_net == "VDD":
+        rect("Metal1", source.center().x - 0.1, source.bottom, source.center().x + 0.1, VDD_Y)
+    else:
+        stub(*strip_end(source, -1), "B", source_net)
+    x = dev.act.right + 0.7
+P_RIGHT = x - 0.7
 
-os.makedirs("build/layout", exist_ok=True)
-ly.write("build/layout/clip_module.gds")
+# ---- VDD bus, n-well and its ties
+rect("Metal1", riser_x["VDD"] - 0.145, VDD_Y - 0.25, P_RIGHT + 0.3, VDD_Y + 0.25)
+stack(riser_x["VDD"], VDD_Y)
+riser_y["VDD"].append(VDD_Y)
+x = X0
+while x < P_RIGHT - 1.0:
+    tap = pcell("ntap1", w="1u", l="1u")
+    top.insert(pya.DCellInstArray(tap.cell_index(), pya.DTrans(pya.DVector(x, VDD_Y - 0.5))))
+    x += 10.0
+rect("NWell", X0 - 1.0, P0 - 0.8, P_RIGHT + 0.8, VDD_Y + 0.9)
+rect("pSD", X0 - 0.3, P0 - 0.3, P_RIGHT + 0.3, P0 + 10.98)
+
+# pd drives no device here; its pin keeps the power-down ports of every leaf alike
+y_pd = 24.9 + 0.56 * CHANNEL.index("pd")
+rect("Metal3", EDGE, y_pd - 0.1, EDGE + 2.0, y_pd + 0.1)
+rect("Metal3.pin", EDGE, y_pd - 0.1, EDGE + 0.4, y_pd + 0.1)
+top.shapes(L["Metal3.pin"]).insert(pya.DText("pd", pya.DTrans(pya.DVector(EDGE + 0.2, y_pd))))
+
+finish(riser_x, riser_y, PORTS, EDGE)
