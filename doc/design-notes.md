@@ -240,7 +240,8 @@ operating point converging without the fall-back (Design review of the Lietrim p
 - **Keep-alive leg.** See convergence above.
 - **Hot-end floor.** The mirrors that must be off below turn-on (MP1/MP2, MN3/MN6) have W/L
   of 0.1 or less, so the floor at ff and 110 C stays near 3 nA, 0.3 % of u, on the
-  schematic; the extracted block gives 0.85 % (row clip_floor, limit 1 %).
+  schematic; the extracted block gives 0.93 % (row clip_floor, limit 1 %, second-release
+  layout, `signoff run -j 2 signoff/clip_module.toml`).
 - **Line at the it pin.** With the g diode MP1 at 1u/10u, V(it) fell to 0.14..0.16 V at
   g = 2 uA and 1.08 V, the ih copy went into triode near the clip knee and module 4's f moved
   up to 16.7 % of il across the supply (benches/clip_line.sp, tt, 85 C, schematic). MP1/MP2 at
@@ -287,6 +288,23 @@ operating point converging without the fall-back (Design review of the Lietrim p
   against 0.1 nA, while the PMOS sits at V_GS = V(y) - VDD in operation. In power-down y
   therefore settles near a threshold above VSS, not at VSS; MN4 and MN7 are off then, so no
   current flows. pd has no device in clip_module or weight_dac.
+- **Layout of the second release.** Every NMOS mirror is drawn as two self-cascode halves,
+  each a lower device turned on its side under its upper device, in the rows D1221D (ih),
+  D457754D (il, sharing the first row's end dummy) and D3663D (g); MP1/MP2 are the row D1221D
+  of 4u/10u halves, and layout/centroid.py checks the four maps. The halves split the 1u
+  lower devices into 0.5u ones, and the narrow devices cost a little: on a copy of the
+  schematic with that split, clip_line at ss_cold, 85 C read 0.84 % against 0.80 % and
+  clip_floor at ff, 110 C 0.98 % against 0.90 % (`signoff sim ... clip_out clip_line --corner
+  tt,ss_cold,ff_hot,sf,fs --schematic --samples 0`). The extracted block gives 0.88 % and
+  0.93 %, and clip_out_half 0.492 to 0.501 uA over the five corners.
+- **Halves in series.** The first LVS found 30 NMOS in the layout against 16 in the
+  schematic, because each half's middle node was joined only inside its own column, so the
+  two halves of a mirror were two series pairs and not parallel devices. Fix: the middle
+  node of every half goes to a channel track (m1 to m7).
+- **Layout rule misses.** The middle node's via pad sat 0.145 um above the lower device's
+  drain strip (M1.b, 28 places); the gap is now filled with Metal1. The script's own Metal2
+  check stopped the build where MNK's kn stub ran 0.17 um from MPK2's y stub; MNK moved
+  0.6 um to the right.
 
 ## Weight DAC (ip/weight_dac.spice)
 
