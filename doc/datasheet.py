@@ -259,7 +259,7 @@ def build() -> str:
     body = []
     for name, corners in by_row.items():
         row = spec.get(name, {})
-        mark = {"schematic": "extracted core", "configured": "no simulation (a curve file)"}.get(
+        mark = {"schematic": "extracted core", "configured": "extracted"}.get(
             netlist[name], "extracted")
         cells = []
         for c in CORNERS:

@@ -24,10 +24,14 @@ XMS1  st  pd  VDD VDD sg13_lv_pmos w=0.15u l=20u m=1 as=0.05p ad=0.05p ps=0.9u p
 XMS2  st  nc  VSS VSS sg13_lv_nmos w=2u l=0.5u m=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u     ; nc up: pulls st to VSS
 XMS3  pg  st  g   VSS sg13_lv_nmos w=0.3u l=2u m=1 as=0.1p ad=0.1p ps=1.2u pd=1.2u     ; kick: pg down, g up; Vgs = -g once running
 * ---- output legs, 1 unit each
-XMPL1 il1 pg VDD VDD sg13_lv_pmos w=4u l=8u m=1 as=1.2p ad=1.2p ps=8.6u pd=8.6u  ; il1 = u
-XMPL2 il2 pg VDD VDD sg13_lv_pmos w=4u l=8u m=1 as=1.2p ad=1.2p ps=8.6u pd=8.6u  ; il2 = u
-XMPL3 il3 pg VDD VDD sg13_lv_pmos w=4u l=8u m=1 as=1.2p ad=1.2p ps=8.6u pd=8.6u  ; il3 = u
-XMPL4 il4 pg VDD VDD sg13_lv_pmos w=4u l=8u m=1 as=1.2p ad=1.2p ps=8.6u pd=8.6u  ; il4 = u
+XMPL1 l1 pg VDD VDD sg13_lv_pmos w=4u l=8u m=1 as=1.2p ad=1.2p ps=8.6u pd=8.6u  ; il1 = u
+XMPL1C il1 pc l1 VDD sg13_lv_pmos w=4u l=2u m=1 as=1.2p ad=1.2p ps=8.6u pd=8.6u  ; cascode as MPBC, so il1 and ilm sit at one V_SD
+XMPL2 l2 pg VDD VDD sg13_lv_pmos w=4u l=8u m=1 as=1.2p ad=1.2p ps=8.6u pd=8.6u  ; il2 = u
+XMPL2C il2 pc l2 VDD sg13_lv_pmos w=4u l=2u m=1 as=1.2p ad=1.2p ps=8.6u pd=8.6u  ; cascode as MPBC, so il2 and ilm sit at one V_SD
+XMPL3 l3 pg VDD VDD sg13_lv_pmos w=4u l=8u m=1 as=1.2p ad=1.2p ps=8.6u pd=8.6u  ; il3 = u
+XMPL3C il3 pc l3 VDD sg13_lv_pmos w=4u l=2u m=1 as=1.2p ad=1.2p ps=8.6u pd=8.6u  ; cascode as MPBC, so il3 and ilm sit at one V_SD
+XMPL4 l4 pg VDD VDD sg13_lv_pmos w=4u l=8u m=1 as=1.2p ad=1.2p ps=8.6u pd=8.6u  ; il4 = u
+XMPL4C il4 pc l4 VDD sg13_lv_pmos w=4u l=2u m=1 as=1.2p ad=1.2p ps=8.6u pd=8.6u  ; cascode as MPBC, so il4 and ilm sit at one V_SD
 XMPT1 it1 pg VDD VDD sg13_lv_pmos w=4u l=8u m=1 as=1.2p ad=1.2p ps=8.6u pd=8.6u  ; it1 = 1 u
 XMPT2 it2 pg VDD VDD sg13_lv_pmos w=4u l=8u m=2 as=1.2p ad=1.2p ps=8.6u pd=8.6u  ; it2 = 2 u
 XMPT3 it3 pg VDD VDD sg13_lv_pmos w=4u l=8u m=3 as=1.2p ad=1.2p ps=8.6u pd=8.6u  ; it3 = 3 u
@@ -37,7 +41,8 @@ XMPT4 it4 pg VDD VDD sg13_lv_pmos w=4u l=8u m=4 as=1.2p ad=1.2p ps=8.6u pd=8.6u 
 * comes from MNB, the same device at the same current stacked on MNY, so xm equals y. A copy
 * of MN1 instead sat at another V_DS than the diode and ran 0.92 to 1.06 of u over the
 * corners, and MP1, held near VDD by its cascode, carries 1 to 2 % less than an il leg.
-XMPB  nm  pg  VDD VDD sg13_lv_pmos w=4u l=8u m=1 as=1.2p ad=1.2p ps=8.6u pd=8.6u  ; one unit, the ilm reference
+XMPB  pb  pg  VDD VDD sg13_lv_pmos w=4u l=8u m=1 as=1.2p ad=1.2p ps=8.6u pd=8.6u  ; one unit, the ilm reference
+XMPBC nm  pc  pb  VDD sg13_lv_pmos w=4u l=2u m=1 as=1.2p ad=1.2p ps=8.6u pd=8.6u  ; cascode as MP1C: ilm would follow VDD through MPB's drain
 XMNB  nm  nm  y   VSS sg13_lv_nmos w=5u l=2u m=1 as=1.5p ad=1.5p ps=10.6u pd=10.6u  ; MNMC's twin: sets nm = y + V_GS
 XMNY  y   y   VSS VSS sg13_lv_nmos w=2.5u l=4u m=2 as=0.75p ad=0.75p ps=5.6u pd=5.6u ; MNM's diode, two halves about MNM's
 XMNM  xm  y   VSS VSS sg13_lv_nmos w=2.5u l=4u m=2 as=0.75p ad=0.75p ps=5.6u pd=5.6u ; ilm = u, drawn Y M M Y

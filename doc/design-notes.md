@@ -47,6 +47,28 @@ from the project's root on 2026-12-25.
   procedure (polish within 3 codes) does not allow, so the procedure stays as specified
   and the sample stays listed.
 
+- **A 6-code polish hides a bound.** Step 4 now searches 6 codes about steps 1 to 3
+  (13^5 candidates at most, predicted at once in about 0.05 s). Held alone, one code past a
+  bound then gained under 0.1 % on the synthetic dies whose coldest module wants -20 or 50,
+  because the polish had already bent the other weights round it: the trim accepted them at
+  3.21 and 2.75 % predicted. Fix: one code past the bound is judged with the other codes
+  polished again about the result (the rule's 0.1 % and 1.5 % unchanged); both dies stop
+  again. The step-4 tests were worked out anew for the 6-code window, and the first cut's
+  sample 9 now trims to 21/15/11/16/0 with 0.68 % predicted (0.85 % with 3 codes).
+- **Trim bench time.** Each curve's temperature sweep started from nothing twice, once at
+  -40 C for the grid and once at 85 C for the 27 C point, and a start from nothing costs 400
+  to 1000 Newton iterations against three or four a later 1 K step. One sweep now runs from
+  85 down to -40 C in 1 K steps, which holds the grid and 27 C, with `noopiter` (every start
+  from nothing here went to gmin stepping anyway). At tt on the first release's circuit
+  (`signoff sim ... trim --corner tt`, extracted) the run took 5.9 CPU-min before and 3.0
+  after, with the same codes and every figure within 0.0002 % of target (worst 0.3994 %,
+  superposition 0.0912 against 0.0913 %, draw check 0). Tried and dropped: a nested sweep of a code selector
+  inside temperature (every code change fell back to gmin stepping, 2.5 to 5 s a point);
+  `.nodeset` from a first solution, reloaded with the same seed (a start with the same codes
+  took 0.2 s, but a start with one bit changed still took 2.8 to 5 s, and a reload 2 s); a
+  code bit ramped in 0.1 steps between points (9 s a bit); `gminfactor` and `gminsteps`
+  settings (no gain beyond noise). The run stays above its 2.7 CPU-min aim.
+
 ## Main trim (ip/sum_mirror.spice)
 
 - **Main code off centre.** With an 18-unit input diode the trim gave main codes 21 at tt
@@ -373,6 +395,21 @@ and its current returns to its value before power-down within 0.1 % (bench htc_p
   6.5 uA at tt: iref 1 uA, main legs 5.06 uA at code 32, two bias legs 0.44 uA. These
   are schematic figures from benches/blocks/sum_mirror_tb.sp at the five corners and
   operating-point sweeps of u from 0.75 to 1.5 uA, run while sizing.
+
+- **Leakage from OUT in power-down.** With the output cascode's gate and the summing node
+  at VSS, the output stack still passed 56 nA into OUT at ff, 85 C, 0.9 V (sim ff_hot,
+  benches/pd.sp): subthreshold current through both W/L 32 cascodes and W/L 4 mirror
+  devices, which the pull-down of their gates cannot stop. A series switch under the cascode
+  left 45 nA. Fix: in power-down a PMOS pulls the cascode's source n2 to VDD, so the cascode
+  sees V_GS = -V(OUT); 0.30 nA at ff, 85 C with OUT at 0.3 to 0.9 V, and 11.2 nA supply
+  current at tt, 27 C, 1.2 V, 319 nA at ff, 85 C, 1.32 V for the whole IP. Below 0.2 V on
+  OUT the cascode conducts backwards and the output sources current (6 nA at 0.2 V, 2 uA at
+  0.01 V, ff, 85 C), which the datasheet states.
+- **main_dac time.** The bench solved 64 operating points, each from nothing, and took over
+  8 min at ss_cold (-40 C, where a start from nothing costs about 1000 Newton iterations).
+  It now steps the main code every 5 us in one transient and reads the output at the end of
+  each step: 36 s at tt, with spans and steps within 0.0002 % of the operating points'
+  (span_down 35.15485 against 35.15493 %, step_max 1.10626 against 1.10641 %).
 
 ## Layout (layout/*.py)
 
