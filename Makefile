@@ -108,7 +108,7 @@ datasheet: setup
 CROSSINGS := ss_resbcs,ff_reswcs,ss_cold_hiv,ff_hot_lowv
 # a missed row there is a finding to record, so every line runs (the leading -)
 crossings: layout
-	-signoff sim crossings/lietrim.toml rt ltc_zero htc_zero main_dac line compliance startup leak trim \
+	-signoff sim crossings/lietrim.toml rt ltc_zero htc_zero main_dac line compliance startup leak wake pd ilm_ratio trim \
 	  --corner $(CROSSINGS) --samples 0 --out build/crossings/lietrim
 	-signoff sim crossings/clip_module.toml clip_out --corner $(CROSSINGS) --out build/crossings/clip_module
 	-signoff sim crossings/weight_dac.toml dac_half --corner $(CROSSINGS) --out build/crossings/weight_dac
@@ -129,13 +129,16 @@ noise: layout
 	{ head -n 1 $$src; echo "# copied here by make noise from $(NOISE_RUN) on $$(date -u +%F)"; tail -n +2 $$src; } \
 	  > doc/records/noise_tt.csv; echo "doc/records/noise_tt.csv from $$src"
 
-# htc_source extracted with wire resistance against capacitance only, at tt and three
+# both sources extracted with wire resistance against capacitance only, at tt and three
 # temperatures; the wiring's share of each output leg's current (aim 0.1 %)
 RC_RUN := build/rc
 .PHONY: rc
 rc: layout
 	rm -rf $(RC_RUN)
 	mkdir -p $(RC_RUN)
-	signoff sim rc/htc_source_c.toml htc_rc --corner tt --at temp=-40,27,85 --samples 0 -j 2 --out $(RC_RUN)/c > $(RC_RUN)/c.log
-	signoff sim rc/htc_source.toml htc_rc --corner tt --at temp=-40,27,85 --samples 0 -j 2 --out $(RC_RUN)/rc > $(RC_RUN)/rc.log
-	$(PYTHON) -m lietrim.rcshare $(RC_RUN)/c.log $(RC_RUN)/rc.log
+	@for b in htc_rc ltc_rc; do \
+	  signoff sim rc/c.toml $$b --corner tt --at temp=-40,27,85 --samples 0 -j 2 --out $(RC_RUN)/$$b-c > $(RC_RUN)/$$b-c.log && \
+	  signoff sim rc/rc.toml $$b --corner tt --at temp=-40,27,85 --samples 0 -j 2 --out $(RC_RUN)/$$b-rc > $(RC_RUN)/$$b-rc.log || exit 1; \
+	done
+	$(PYTHON) -m lietrim.rcshare $(RC_RUN)/htc_rc-c.log $(RC_RUN)/htc_rc-rc.log
+	$(PYTHON) -m lietrim.rcshare $(RC_RUN)/ltc_rc-c.log $(RC_RUN)/ltc_rc-rc.log
