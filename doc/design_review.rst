@@ -2,7 +2,8 @@ Lietrim design review table
 ===========================
 
 Every finding of the reviews of the plan (Design review of the Lietrim plan: R1 to R8,
-then V1 to V9 and T1 to T10 on the first cut) and the project's own case S1, with its
+then V1 to V9 and T1 to T10 on the first cut, C1 to C5 and L1 to L5 on the first release)
+and the project's own cases S1 to S3, with its
 failing case in short, its severity, the fix or the reason for none, and the test, row or
 run that covers it. Severity: *high* breaks a binding row at some corner or sample,
 *medium* costs margin or lets a fault pass unseen, *low* costs time or clarity. Rows named
@@ -150,8 +151,9 @@ README.md, "Results".
    * - T5
      - weights fix levels, not slopes: sample 9 at 2.46 % after steps 1 to 3
      - high
-     - joint polish within 3 codes
-     - case first_cut_sample9.csv: 1.35 % after steps 1 to 3, 0.85 % after the polish
+     - joint polish within 3 codes; within 6 codes in the second release
+     - case first_cut_sample9.csv: 1.35 % after steps 1 to 3, 0.68 % after the 6-code
+       polish (0.85 % with 3 codes); row mismatch_retrimmed
    * - T6
      - a bounded choice hides a reversed slope or a saturated weight
      - medium
@@ -167,7 +169,7 @@ README.md, "Results".
      - the minimax is degenerate: ties resolved by loop order
      - medium
      - worsts within 0.02 % tie; tempco, second-worst, 27 C, code change, then codes
-     - tests test_polish_three_way_tie_goes_to_the_least_tempco_in_both_orders and
+     - tests test_polish_six_way_tie_goes_to_the_least_tempco_in_both_orders and
        test_polish_full_tie_goes_to_the_smallest_change_in_both_orders
    * - T9
      - 27 C interpolated at a knee costs up to 0.12 %
@@ -179,3 +181,84 @@ README.md, "Results".
      - medium
      - round half up, then clamp
      - tests test_rounding_half_up_then_clamped, test_rounding_refuses_past_half_an_lsb
+   * - S2
+     - the 6-code polish bends the other weights round a coldest module that wants -20 or
+       50, so one code past its bound gains under 0.1 % and the die passes at 3.2 or 2.7 %
+     - high
+     - one code past a bound is judged with the other codes polished again about the
+       result; the 0.1 % and 1.5 % of the rule are unchanged
+     - cases reversed_slope_coldest, beyond_full_scale_coldest
+       (test_coldest_module_at_a_bound_that_costs_stops)
+   * - S3
+     - ilm copied from an uncascoded PMOS leg moves the output 0.90 to 1.02 % over
+       1.08-1.32 V at tt (the line row's limit is 1 %); in power-down the output stack
+       passes 56 nA into OUT at ff, 85 C
+     - high
+     - ilm's leg and the il legs cascoded from pc (0.54 to 0.74 %, schematic, five
+       corners); the output cascode's source pulled to VDD in power-down (0.30 nA)
+     - rows line, line_trimmed, pd_out_leak
+   * - C1
+     - the trimmed die misses the line row: 1.04 % at tt, 1.34 % at ss_cold, 16 of 20
+       samples over 1 %; module 1's ih copy in triode at 1.08 V
+     - high
+     - clip module: g pair 8u/10u (V(it) 0.34 V or more), a cascode MN2C on the ih copy,
+       2u self-cascode uppers; ltc_source's il legs and ilm cascoded (S3)
+     - rows line_trimmed (five corners) and line_trimmed_mismatch (20 samples); row
+       clip_line on the block (listed miss); make crossings
+   * - C2
+     - the high-TC loop has a second state with the kick MS3 carrying the loop; a 5 us
+       dropout leaves the output 3.5 to 8 % high at fs and ff_hot, 85 C
+     - high
+     - MS3 at 0.15u/20u, too weak to carry the loop
+     - rows htc_zero_vs_ramp, htc_zero_kick, wake_end, dropout_end, wake_kick at five
+       corners and three temperatures; make crossings
+   * - C3
+     - start-up rows measured settling to the run's own end and a floor, so the wrong
+       state passed
+     - high
+     - each zero-state bench holds its end to its own ramp value and reads the kick; one
+       deck ramps, powers down, wakes and drops the supply against its ramp value
+     - rows ltc_zero_vs_ramp, ltc_zero_kick, htc_zero_vs_ramp, htc_zero_kick, wake_*,
+       dropout_end
+   * - C4
+     - ilm's copy at another V_DS than its diode: ilm/u 0.916 to 1.063 over the corners
+     - medium
+     - ilm from its own cascoded mirror (MNY, MNM, with MNB setting the cascode gate), its
+       PMOS leg cascoded like the il legs
+     - row ilm_ratio at five corners (0.30 to 0.65 %, schematic); the trim codes (w1 6
+       to 11 against 14 to 22)
+   * - C5
+     - sum_mirror's input cascodes leave saturation at ff, 85 C
+     - medium
+     - not built in this release: the cascode bias is reworked when sum_mirror is drawn
+       (architecture, second release, step two); listed in signoff/pending
+     - signoff/pending
+   * - L1
+     - htc_source's mirror gate wire carries the loop current (+0.95 % on ih at 27 C)
+     - medium
+     - MN2's and MS3's drains into the diode drains on a net of their own; the legs' gate
+       line from the diodes' gate line
+     - make rc: each leg's share moves 0.05 to 0.08 % with wire resistance (tt, -40 to
+       85 C)
+   * - L2
+     - ilm's device and MN5 outside the K-pair structure, 48.8 um from MN1's centroid
+     - medium
+     - MN5 at the K row's centre; ilm copies its own diode MNY, drawn Y M M Y
+     - centroid assertions in layout/ltc_source.py
+   * - L3
+     - no script checks a centroid: "DBBBBBBBBBBBBBBBAABD" passes DRC, LVS and every row
+     - medium
+     - every layout script asserts its unit maps' centroids (layout/centroid.py) before it
+       writes GDS
+     - tests/test_centroid.py; planted faults ltc_k_unit_moved (a unit moved, same count)
+       and ltc_k_pair_miswired in signoff/ltc_source.toml
+   * - L4
+     - ltc_source's single-unit legs at the row ends, module 1's pair 78 um apart
+     - medium
+     - single units paired about the PMOS row's centre, at most three units from it
+     - centroid assertions in layout/ltc_source.py
+   * - L5
+     - htc_source's MN1 1.57 um from an n-well edge
+     - low
+     - the NMOS row 3.5 um from the well (3.84 um to MN1's gate)
+     - doc/layout_htc_source.png

@@ -133,6 +133,17 @@ from the project's root on 2026-12-25.
   is 0.991 to 1.006 over -40 to 85 C at the five corners (row ilm_ratio, schematic). What
   remains comes from MPB's drain, which sits at y + V_GS(MNB) (0.66 V at ss_cold, -40 C)
   while il1 sits on its load at 0.41 V, so MPB carries up to 0.9 % less than an il leg.
+- **The main path's line.** With ilm taken from the plain PMOS leg MPB, whose V_SD moves
+  one for one with VDD, the whole IP's line row (codes 32/8/8/8/8) read 0.90 to 1.02 % at
+  tt against its 1 % (sim tt, schematic), where the first release's copy of the cascoded
+  core had given 0.63 to 0.81 %. A PMOS cascode on MPB alone (gate pc, like MP1C) brought the
+  line to 0.56 to 0.74 % at tt, ss_cold and ff_hot but left ilm 1.2 to 1.8 % below the plain
+  il1 leg, whose drain sits 0.5 V lower. Fix: MPB and the four il legs all cascoded from pc,
+  so ilm and every il_n sit at one V_SD held from VDD: line 0.54 to 0.74 % and ilm/u within
+  0.30 to 0.65 % at the five corners (sim, schematic, before the layout followed). The it
+  legs stay plain, because a cascode would leave them in triode at the module's knee, where
+  V(it) sits about 0.3 V under VDD; the model's fitted threshold ratio it_n/(n il_n) moves
+  from 0.02 to 1.60 % at tt (row model_thresholds, 2 %).
 - **Power-down clamps on the diode nodes.** An NMOS clamp (0.3u/2u) on each of g, nc and nm
   leaked 2.7 to 3.3 nA into its node at ff_hot, 85 C in normal operation, against 0.1 nA.
   Fix: those nodes are diode nodes and fall to VSS once pg is clamped to VDD, so only pg,
