@@ -18,7 +18,7 @@ EDGE = 0.0
 channel("D", -0.9, ["VSS", "s"], pitch=-0.56)
 channel("C", 6.3, ["g", "x", "VSS", "pcx", "xm", "y"])
 channel("B", 16.9, ["ilm", "pd", "g", "nc", "st", "xm", "pcx", "pg", "pc", "y", "nm", "k", "pdb"])
-channel("A", 33.5, ["VSS", "st", "pc", "g", "a", "pg", "nc",
+channel("A", 33.5, ["VSS", "st", "pc", "g", "a", "pg", "nc", "pb", "l1", "l2", "l3", "l4",
                     "il1", "il2", "il3", "il4", "it1", "it2", "it3", "it4", "nm", "pd", "pdb"])
 
 # ---- K pair, MN1 (A) and MN2 (B), with MN5 (F) at the centre
@@ -115,12 +115,12 @@ stub(8.8, -6.2, "D", "s")
 
 # ---- PMOS mirror row on pg
 # Every group of two or more units shares the row's centre, and the single units sit next to
-# it in pairs (il1 with it1, nm with il2, il3 with il4). Half-width units would have centred
+# it in pairs (l1 with it1, pb with l2, l3 with l4). Half-width units would have centred
 # them too, but 2u-wide units carried 5 % more than the 4u units in simulation.
-CORE = ["it4", "it2", "it3", "it4", "a", "pg", "il3", "nm", "il1", "it3",
-        "it1", "il2", "il4", "pg", "a", "it4", "it3", "it2", "it4"]
+CORE = ["it4", "it2", "it3", "it4", "a", "pg", "l3", "pb", "l1", "it3",
+        "it1", "l2", "l4", "pg", "a", "it4", "it3", "it2", "it4"]
 P_ROW = ["D", "nc"] + CORE + ["D"]
-PAIRS = {"il1": "p1", "it1": "p1", "nm": "p2", "il2": "p2", "il3": "p3", "il4": "p3"}
+PAIRS = {"l1": "p1", "it1": "p1", "pb": "p2", "l2": "p2", "l3": "p3", "l4": "p3"}
 centroid.check("the P row", [CORE], ["it3", "a", "pg", "it2", "it4"],
                counts={"it3": 3, "a": 2, "pg": 2, "it2": 2, "it4": 4})
 centroid.check("the P row's single units", [[PAIRS.get(net, net) for net in CORE]],
@@ -151,21 +151,31 @@ for dev, side in ((units[0], -1), (units[-1], +1)):
     for strip in dev.strips:
         rect("Metal1", outer, strip.bottom, edge - 0.1 * side, strip.top)
 
-# ---- MP1C, bias diode MPC, pull-up MS1, power-down clamps
-MISC = [("MP1C", "4u", "2u"), ("MP1C", "4u", "2u"), ("MPC", "1u", "10u"), ("MS1", "0.15u", "20u"),
-        ("MPDG", "0.3u", "2u"), ("MPDC", "0.3u", "2u")]
+# ---- cascodes on pc, bias diode MPC, pull-up MS1, power-down clamps
+# MP1C's two units share the cascode row's centre with MPBC, and the leg cascodes sit about
+# it in pairs (l1 with l2, l3 with l4).
+CASCODES = ["l1", "l3", "a", "pb", "a", "l4", "l2"]
+CASCODE_NETS = {"a": ("a", "g"), "pb": ("pb", "nm"), "l1": ("l1", "il1"), "l2": ("l2", "il2"),
+                "l3": ("l3", "il3"), "l4": ("l4", "il4")}
+centroid.check("the cascode row", [[{"l1": "q1", "l2": "q1", "l3": "q2", "l4": "q2"}.get(n, n)
+                                    for n in CASCODES]],
+               ["pb", "a", "q1", "q2"], counts={"a": 2, "pb": 1, "q1": 2, "q2": 2})
+MISC = [("cascode", "4u", "2u", net) for net in CASCODES]
+MISC += [("MPC", "1u", "10u", None), ("MS1", "0.15u", "20u", None),
+         ("MPDG", "0.3u", "2u", None), ("MPDC", "0.3u", "2u", None)]
 x0 = units[-1].act.right + 2.0
 x = x0
 top_edge = TY + 8.68
 pc_pads = []
-for name, w, l in MISC:
+for name, w, l, net in MISC:
     dev = Mos("pmos", w, l, x, top_edge)
     source, drain = dev.strips
     gx, gy = gate_pad(dev, dev.gates[0])
-    if name == "MP1C":
+    if name == "cascode":
         pc_pads.append(gx)
-        stub(*strip_end(source, +1), "A", "a")
-        stub(*strip_end(drain, +1), "A", "g")
+        source_net, drain_net = CASCODE_NETS[net]
+        stub(*strip_end(source, +1), "A", source_net)
+        stub(*strip_end(drain, +1), "A", drain_net)
     elif name == "MPC":
         pc_pads.append(drain.center().x)
         rect("Metal1", drain.left, drain.top - 0.2, drain.right, gy + 0.17)

@@ -433,6 +433,10 @@ and its current returns to its value before power-down within 0.1 % (bench htc_p
   dummies. In ltc_source ilm's own mirror is drawn Y M M Y (MNY, MNM), and the PMOS row
   keeps every group of two or more units on its centre with the single units in pairs next
   to it (il1 with it1, MPB with il2, il3 with il4), at most three units from the centre.
+  The cascodes on pc form a row of their own, MPL1C MPL3C MP1C MPBC MP1C MPL4C MPL2C:
+  MP1C's two units share the centre with MPBC, and the leg cascodes sit about it in pairs.
+  The five cascodes added for ilm and the il legs widened the block by 16.4 um, from
+  11,742 to 13,439 um2 (bounding box of build/layout/ltc_source.gds).
 - **Unchecked centroids.** A K row with both MN1 units at one end passed DRC, LVS and every
   row. layout/ltc_source.py now asserts its unit maps' centroids (layout/centroid.py) before
   it writes the GDS, and two planted faults in ltc_source (a unit moved, a unit miscounted)
