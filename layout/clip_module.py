@@ -4,8 +4,8 @@ import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from centroid import check  # noqa: E402
-from primitives import (L, Mos, channel, finish, gate_line, gate_pad, pcell, pya, rect,  # noqa: E402
-                        stack, start, strip_end, stub)
+from primitives import (L, Mos, chain_gates, channel, finish, gate_line, gate_pad, pcell, pya, rect,  # noqa: E402
+                        stack, start, strip_end, stub, tie_dummies)
 
 top = start("clip_module")
 
@@ -132,28 +132,17 @@ P0 = 24.9 + 0.56 * len(CHANNEL) + 0.9
 VDD_Y = P0 + 10.68 + 1.5
 units = [Mos("pmos", "4u", "10u", X0 + 4.6 * i, P0, rot=90, anchor="bottom") for i in range(len(PAIR))]
 ym = units[0].gates[0].center().y
-for i, (kind, dev) in enumerate(zip(PAIR, units)):
+for kind, dev in zip(PAIR, units):
     drain, source = dev.strips
     cx = dev.act.center().x
     if kind != "D":
         rect("Metal1", cx - 0.5, source.bottom, cx + 0.5, VDD_Y)
         stub(cx, drain.center().y, "B", "it" if kind == "1" else "y")
-    if 1 <= i < len(PAIR) - 2:
-        gap = (dev.act.right + units[i + 1].act.left) / 2
-        rect("GatPoly", dev.act.right, ym - 0.3, units[i + 1].act.left, ym + 0.3)
-        rect("Cont", gap - 0.08, ym - 0.08, gap + 0.08, ym + 0.08)
-rect("Metal1", units[1].act.right + 0.17, ym - 0.13, units[-2].act.left - 0.17, ym + 0.13)
+chain_gates(units, ym)
 stub((units[2].act.right + units[3].act.left) / 2, ym, "B", "it")
 
 # dummies tied to VDD outside
-for dev, side in ((units[0], -1), (units[-1], +1)):
-    edge = dev.act.left if side < 0 else dev.act.right
-    outer = edge + 0.3 * side
-    rect("GatPoly", edge, ym - 0.3, edge + 0.6 * side, ym + 0.3)
-    rect("Cont", outer - 0.08, ym - 0.08, outer + 0.08, ym + 0.08)
-    rect("Metal1", outer - 0.13, dev.strips[0].bottom, outer + 0.13, VDD_Y)
-    for strip in dev.strips:
-        rect("Metal1", outer, strip.bottom, edge - 0.1 * side, strip.top)
+tie_dummies(units, ym, lambda dev: (dev.strips[0].bottom, VDD_Y))
 
 # ---- keep-alive PMOS MPK and MPK2, power-down clamps MCT and MCY
 SMALL = [("MPK", "0.6u", "2u", "kn", "kn", "VDD"), ("MCT", "0.3u", "2u", "it", "pdb", "VDD"),

@@ -3,8 +3,8 @@ import os
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from primitives import (L, Mos, channel, finish, gate_line, gate_pad, pcell, pya, rect,  # noqa: E402
-                        stack, start, strip_end, stub)
+from primitives import (L, Mos, chain_gates, channel, finish, gate_line, gate_pad, pcell, pya, rect,  # noqa: E402
+                        stack, start, strip_end, stub, tie_dummies)
 import centroid  # noqa: E402
 
 top = start("ltc_source")
@@ -128,28 +128,17 @@ centroid.check("the P row's single units", [[PAIRS.get(net, net) for net in CORE
 TY = 23.5
 ym = TY + 4.34
 units = [Mos("pmos", "4u", "8u", 7.5 + 4.6 * i, TY, rot=90, anchor="bottom") for i in range(len(P_ROW))]
-for i, (net, dev) in enumerate(zip(P_ROW, units)):
+for net, dev in zip(P_ROW, units):
     source, drain = dev.strips
     cx = dev.act.center().x
     rect("Metal1", cx - 0.5, TY - 0.95, cx + 0.5, source.top)
     if net != "D":
         stub(cx, drain.center().y, "A", net)
-    if 1 <= i < len(P_ROW) - 2:
-        gap = (dev.act.right + units[i + 1].act.left) / 2
-        rect("GatPoly", dev.act.right, ym - 0.3, units[i + 1].act.left, ym + 0.3)
-        rect("Cont", gap - 0.08, ym - 0.08, gap + 0.08, ym + 0.08)
-rect("Metal1", units[1].act.right + 0.17, ym - 0.13, units[-2].act.left - 0.17, ym + 0.13)
+chain_gates(units, ym)
 stub((units[10].act.right + units[11].act.left) / 2, ym, "A", "pg")
 
 # dummies tied to VDD outside
-for dev, side in ((units[0], -1), (units[-1], +1)):
-    edge = dev.act.left if side < 0 else dev.act.right
-    outer = edge + 0.3 * side
-    rect("GatPoly", edge, ym - 0.3, edge + 0.6 * side, ym + 0.3)
-    rect("Cont", outer - 0.08, ym - 0.08, outer + 0.08, ym + 0.08)
-    rect("Metal1", outer - 0.13, TY - 0.95, outer + 0.13, dev.strips[1].top)
-    for strip in dev.strips:
-        rect("Metal1", outer, strip.bottom, edge - 0.1 * side, strip.top)
+tie_dummies(units, ym, lambda dev: (TY - 0.95, dev.strips[1].top))
 
 # ---- cascodes on pc, bias diode MPC, pull-up MS1, power-down clamps
 # MP1C's two units share the cascode row's centre with MPBC, and the leg cascodes sit about

@@ -154,3 +154,27 @@ def finish(riser_x, riser_y, ports, edge):
                     raise RuntimeError(f"Metal2 stubs of {a[4]} and {b[4]} clash near x = {a[0]:.2f}, {b[0]:.2f}")
     os.makedirs("build/layout", exist_ok=True)
     ly.write(f"build/layout/{top.name}.gds")
+
+
+def chain_gates(units, ym):
+    """One gate line along a row whose end units are dummies: poly between the inner units'
+    gates with a contact in each gap, and Metal1 over the contacts."""
+    for i in range(1, len(units) - 2):
+        gap = (units[i].act.right + units[i + 1].act.left) / 2
+        rect("GatPoly", units[i].act.right, ym - 0.3, units[i + 1].act.left, ym + 0.3)
+        rect("Cont", gap - 0.08, ym - 0.08, gap + 0.08, ym + 0.08)
+    rect("Metal1", units[1].act.right + 0.17, ym - 0.13, units[-2].act.left - 0.17, ym + 0.13)
+
+
+def tie_dummies(units, ym, span):
+    """Each end unit's gate and both strips to a Metal1 strap outside it; span(dev) gives the
+    strap's (y0, y1), which reaches the rail."""
+    for dev, side in ((units[0], -1), (units[-1], +1)):
+        edge = dev.act.left if side < 0 else dev.act.right
+        outer = edge + 0.3 * side
+        rect("GatPoly", edge, ym - 0.3, edge + 0.6 * side, ym + 0.3)
+        rect("Cont", outer - 0.08, ym - 0.08, outer + 0.08, ym + 0.08)
+        y0, y1 = span(dev)
+        rect("Metal1", outer - 0.13, y0, outer + 0.13, y1)
+        for strip in dev.strips:
+            rect("Metal1", outer, strip.bottom, edge - 0.1 * side, strip.top)
