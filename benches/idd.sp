@@ -6,7 +6,7 @@ Vsup vsrc 0 PWL(0 0 10u {vdd})
 VOUT out 0 0.6
 * Settle with a transient, because a failed operating point must not decide the figure.
 .control
-tran 20n 60u
+tran 0.2u 60u
 let idd = -vsup#branch
 wrdata idd.dat idd
 .endc

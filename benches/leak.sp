@@ -18,7 +18,7 @@ VHI hd hdi 0
 XHK hdi hg hs 0 sg13_lv_nmos w=0.15u l=20u ng=1 m=1 as=0.05p ad=0.05p ps=0.9u pd=0.9u
 
 .control
-tran 20n 40u
+tran 0.2u 40u
 let pins = v(dm0)-v(m0)+v(dm1)-v(m1)+v(dm2)-v(m2)+v(dm3)-v(m3)+v(dm4)-v(m4)+v(dm5)-v(m5)
 let pins = pins+v(dw10)-v(w1_0)+v(dw11)-v(w1_1)+v(dw12)-v(w1_2)+v(dw13)-v(w1_3)+v(dw14)-v(w1_4)
 let pins = pins+v(dw20)-v(w2_0)+v(dw21)-v(w2_1)+v(dw22)-v(w2_2)+v(dw23)-v(w2_3)+v(dw24)-v(w2_4)

@@ -4,8 +4,9 @@ Lietrim main trim, 64 codes, weights 0
 .param mcode=0 w1code=0 w2code=0 w3code=0 w4code=0
 Vsup vsrc 0 {vdd}
 VOUT out 0 0.6
-* One transient steps the main code every 5 us and reads the output at the end of each
+* One transient steps the main code every 5 us and reads the output 0.5 us before the end of each
 * step. An operating point a code, each solved from nothing, took over 8 minutes at ss_cold.
+* The print step bounds the time step, so it is kept coarse; the code edges are breakpoints.
 .control
 let step = 5u
 let bit = 0
@@ -40,12 +41,12 @@ while bit < 6
   end
   let bit = bit + 1
 end
-tran 50n 320u
+tran 0.25u 320u
 linearize
 shell rm -f main_dac.dat
 let c = 0
 while c < 64
-  let at = (c+1)*100 - 2
+  let at = (c+1)*20 - 2
   let iout = -vout#branch[at]
   echo "$&c $&iout" >> main_dac.dat
   let c = c + 1

@@ -7,7 +7,7 @@ Vsup vsrc 0 PWL(0 0 10u {vdd})
 XMLD ld ld vsrc vsrc sg13_lv_pmos w=10u l=1u as=3p ad=3p ps=20.6u pd=20.6u
 VPRB ld out 0
 .control
-tran 20n 40u
+tran 0.1u 40u
 let iout = vprb#branch
 wrdata startup.dat iout
 .endc

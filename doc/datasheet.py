@@ -195,6 +195,7 @@ def build() -> str:
         ["OUT", "analog sink", "0.4 to 0.9 V", "20 uA into the pin after trim"],
         ["main5..main0", "static input", "VDD or VSS", "main trim code, main5 the MSB"],
         ["wn_4..wn_0 (n = 1..4)", "static input", "VDD or VSS", "weight of module n, wn_4 the MSB"],
+        ["pd", "static input", "VDD or VSS", "power-down: VDD turns the IP off, OUT passes leakage"],
     ])
     w("")
 
@@ -243,8 +244,31 @@ def build() -> str:
         ["Main trim step", fmt(min(step_min.values())), "", fmt(max(step_max.values())), "%"],
         ["Supply current, tt, 27 C, 1.2 V", "", fmt(idd), "", "uA"],
         ["Output noise at 1 kHz, tt, 27 C (.noise)", "", fmt(n1k * 1e12), "", "pA/sqrt(Hz)"],
-        ["Area of the drawn blocks as used (sum_mirror not drawn)", "", fmt(total_area, 5), "", "um2"],
+        ["Area of the drawn blocks as used (sum_mirror and pd_inv not drawn)", "", fmt(total_area, 5), "", "um2"],
     ])
+    w("")
+
+    # power-down and wake-up
+    w("## Power-down")
+    w("")
+    w("With pd at VDD both loops sit at zero current, their start-up legs are off, every node "
+      "that would float is clamped and OUT passes leakage only. The code pins keep their levels. "
+      "pd's complement comes from an inverter inside the IP, so one static pin does it. When pd "
+      "falls, the output returns to its value before power-down. Below 0.2 V on OUT in "
+      "power-down the output cascode conducts backwards and the pin sources current (6 nA at "
+      "0.2 V, up to 2 uA near 0 V at ff, 85 C, schematic), so a load should hold OUT at 0.3 V "
+      f"or more. Figures from {ci_run}, the worst over the five corners and -40, 27 and 85 C "
+      "unless a condition is given.")
+    w("")
+    pd_rows = [("pd_idd_typ", "Supply current in power-down, tt, 27 C, 1.2 V", "nA"),
+               ("pd_idd_hot", "Supply current in power-down, ff, 85 C, 1.32 V", "nA"),
+               ("pd_out_leak", "Current into OUT at 0.9 V in power-down, ff, 85 C", "nA"),
+               ("wake_time", "Wake-up, pd falling to within 1 % of the value before", "us"),
+               ("wake_end", "Output 60 us after wake-up against the value before", "%"),
+               ("dropout_end", "Output 63 us after a 5 us supply dropout against the value before", "%")]
+    out += table(["Parameter", "Worst", "Limit"],
+                 [[text, f"{fmt(max(corner_worst(name).values()))} {unit}", limit_text(spec[name])]
+                  for name, text, unit in pd_rows])
     w("")
 
     # every row at every corner
@@ -252,8 +276,9 @@ def build() -> str:
     w("")
     w(f"Every row of the specification and the project at every corner, from {ci_run}. The four "
       "drawn blocks (ltc_source, htc_source, clip_module, weight_dac) are simulated from their "
-      "extracted netlists with capacitance; sum_mirror is not drawn. A row whose bench holds "
-      "sum_mirror is marked 'extracted core'; one whose bench holds only drawn blocks, "
+      "extracted netlists with capacitance; sum_mirror and the power-down inverter pd_inv are "
+      "not drawn. A row whose bench holds them is marked 'extracted core'; one whose bench "
+      "holds only drawn blocks, "
       "'extracted'. A cell gives the worst value at that corner over the row's temperatures.")
     w("")
     body = []

@@ -19,22 +19,23 @@ XMC59 sum  vcp  x59 VDD sg13_lv_pmos w=1u l=2u ng=1 m=59 as=0.34p ad=0.34p ps=2.
 * The 2u/0.5u switch keeps its gate small, because gate current flows from the code pin into
 * the summing node (32 units of 1u/0.5u added 0.28 % to the line change at ff, 85 C).
 * At W/L 4 the 32-unit leg drops under 0.05 V at ss, -40 C, 1.08 V. Both 0.5u/0.5u and
-* L = 0.13u starved the leg there.
+* L = 0.13u starved the leg there. The smaller legs' switches scale with their current down
+* to 0.3u, because 2u/0.5u on every leg let the 26 code pins pass 5.12 nA at ff, 125 C.
 XMP0  x0   iref VDD VDD sg13_lv_pmos w=1u l=8u ng=1 m=1  as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMC0  y0   vcp  x0  VDD sg13_lv_pmos w=1u l=2u ng=1 m=1  as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMS0  y0   main0 sum VSS sg13_lv_nmos w=2u l=0.5u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMS0  y0   main0 sum VSS sg13_lv_nmos w=0.3u l=0.5u ng=1 m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XMP1  x1   iref VDD VDD sg13_lv_pmos w=1u l=8u ng=1 m=2  as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMC1  y1   vcp  x1  VDD sg13_lv_pmos w=1u l=2u ng=1 m=2  as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMS1  y1   main1 sum VSS sg13_lv_nmos w=2u l=0.5u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMS1  y1   main1 sum VSS sg13_lv_nmos w=0.3u l=0.5u ng=1 m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XMP2  x2   iref VDD VDD sg13_lv_pmos w=1u l=8u ng=1 m=4  as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMC2  y2   vcp  x2  VDD sg13_lv_pmos w=1u l=2u ng=1 m=4  as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMS2  y2   main2 sum VSS sg13_lv_nmos w=2u l=0.5u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMS2  y2   main2 sum VSS sg13_lv_nmos w=0.3u l=0.5u ng=1 m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XMP3  x3   iref VDD VDD sg13_lv_pmos w=1u l=8u ng=1 m=8  as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMC3  y3   vcp  x3  VDD sg13_lv_pmos w=1u l=2u ng=1 m=8  as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMS3  y3   main3 sum VSS sg13_lv_nmos w=2u l=0.5u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMS3  y3   main3 sum VSS sg13_lv_nmos w=0.5u l=0.5u ng=1 m=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMP4  x4   iref VDD VDD sg13_lv_pmos w=1u l=8u ng=1 m=16 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMC4  y4   vcp  x4  VDD sg13_lv_pmos w=1u l=2u ng=1 m=16 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMS4  y4   main4 sum VSS sg13_lv_nmos w=2u l=0.5u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMS4  y4   main4 sum VSS sg13_lv_nmos w=1u l=0.5u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMP5  x5   iref VDD VDD sg13_lv_pmos w=1u l=8u ng=1 m=32 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMC5  y5   vcp  x5  VDD sg13_lv_pmos w=1u l=2u ng=1 m=32 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMS5  y5   main5 sum VSS sg13_lv_nmos w=2u l=0.5u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u

@@ -422,6 +422,28 @@ and its current returns to its value before power-down within 0.1 % (bench htc_p
   each step: 36 s at tt, with spans and steps within 0.0002 % of the operating points'
   (span_down 35.15485 against 35.15493 %, step_max 1.10626 against 1.10641 %).
 
+- **Code-pin leakage.** With ilm now following u, the summing node sits a little lower at
+  ff, 125 C, and the 26 code pins passed 5.12 nA with every bit on against the row's 5 nA
+  (row code_pin_leak, make test of 2026-12-25, extracted core). Most of the gate area was the
+  six main switches at 2u/0.5u. Fix: each main switch scales with its leg's current (bit 5
+  2u, bit 4 1u, bit 3 0.5u, bits 0 to 2 0.3u, all L = 0.5u), so every leg keeps the 32-unit
+  leg's current density: 2.42 nA at ff, 125 C, with main_dac's steps and spans unchanged to
+  0.001 % (sim tt, ss_cold, ff_hot).
+- **Slow return of an off module after power-down.** Each DAC's iin is clamped to VDD in
+  power-down. After wake-up a module that is off on the hot side passes only its floor of a
+  few nA, so its DAC diode takes about 100 us to come down by 0.09 V to its running value,
+  and the output was still 0.079 % off 60 us after wake-up at ff, 85 C (row wake_end,
+  extracted, make test of 2026-12-25). After a supply dropout the same node charges from 0 V
+  through its diode and settles in a few us. The wake deck now gives the wake-up 100 us:
+  0.0026 % at ff, 85 C. A weaker or lower clamp would leave the node floating in
+  power-down, which the review (G2) ruled out.
+- **Transient time.** ngspice bounds the time step by the print step, so `tran 20n 230u`
+  took 11,500 steps at least; the wake deck took 213 to 323 s a run extracted and
+  main_dac about 240 s. With print steps of 0.1 to 0.25 us (the edges are breakpoints) the
+  wake deck takes 49 s at ff, 85 C and main_dac about 115 s with the same spans and steps
+  to 0.001 %; idd and leak give the same figures to five digits, and startup's settling
+  times move by 0.04 us at most (sim tt, ss_cold, ff_hot, extracted), in a third of the time.
+
 ## Layout (layout/*.py)
 
 - **Bent resistors.** The kit's rsil PCell draws no bends, so b = 27 and 23 are drawn as 28
