@@ -45,8 +45,11 @@ def netlist(header: str, cells: str) -> list[str]:
         "Vsup vsrc 0 1.2",
         f"VOUT out 0 {OUT_BIAS}",
         # noopiter: the first point goes straight to gmin stepping, where a plain Newton
-        # start from nothing never converged here and cost 100 iterations a sweep
-        ".options method=gear reltol=1e-4 noopiter",
+        # start from nothing never converged here and cost 100 iterations a sweep.
+        # rshunt: 1 TOhm from every node, 1 pA at 1 V, because with the drawn blocks
+        # extracted one point near -20 C of every downward sweep fell back to gmin stepping
+        # (17 s a sweep against 6 s).
+        ".options method=gear reltol=1e-4 noopiter rshunt=1e12",
     ]
 
 

@@ -67,7 +67,12 @@ from the project's root on 2026-12-25.
   `.nodeset` from a first solution, reloaded with the same seed (a start with the same codes
   took 0.2 s, but a start with one bit changed still took 2.8 to 5 s, and a reload 2 s); a
   code bit ramped in 0.1 steps between points (9 s a bit); `gminfactor` and `gminsteps`
-  settings (no gain beyond noise). The run stays above its 2.7 CPU-min aim.
+  settings (no gain beyond noise). With the second release's drawn blocks extracted (the
+  clip module's mirrors in halves, ltc_source's new cascodes) one point near -20 C of every
+  downward sweep failed Newton and fell back to gmin stepping, 17 s a sweep, and the run took
+  7.5 CPU-min at tt. `rshunt=1e12` (1 pA at 1 V from every node) removed the fall-back: 4.2
+  CPU-min, the same codes, every figure within 0.003 % of target. An upward sweep starts
+  cold at -40 C and took 12 s. The run stays above its 2.7 CPU-min aim.
 
 ## Main trim (ip/sum_mirror.spice)
 
