@@ -500,6 +500,13 @@ and its current returns to its value before power-down within 0.1 % (bench htc_p
   two faults' builds ran klayout at the same time. `make layout` now gives each klayout
   process a temporary folder of its own (TMPDIR).
 
+- **Wire resistance in the sources (make rc).** Extracted with wire resistance against
+  capacitance only, at tt and -40, 27 and 85 C: htc_source's output legs move 0.05 to 0.08 %
+  against its core current; ltc_source's legs 0.02 to 0.11 % (il2 and il4 at -40 C, over the
+  0.1 % aim), but all legs alike, so ilm against il1 and it_n against n il1 change by
+  0.03 % at most. In both sources the loop current itself falls 0.8 to 2.0 % with the wire
+  resistance at the joints of the rsil string; the trim takes that up.
+
 ## Error model (lietrim/model.py, lietrim/modelbench.py)
 
 The model bench simulates three block benches at the corner through signoff's header and
