@@ -264,7 +264,7 @@ def build() -> str:
                ("pd_idd_hot", "Supply current in power-down, ff, 85 C, 1.32 V", "nA"),
                ("pd_out_leak", "Current into OUT at 0.9 V in power-down, ff, 85 C", "nA"),
                ("wake_time", "Wake-up, pd falling to within 1 % of the value before", "us"),
-               ("wake_end", "Output 60 us after wake-up against the value before", "%"),
+               ("wake_end", "Output 100 us after wake-up against the value before", "%"),
                ("dropout_end", "Output 63 us after a 5 us supply dropout against the value before", "%")]
     out += table(["Parameter", "Worst", "Limit"],
                  [[text, f"{fmt(max(corner_worst(name).values()))} {unit}", limit_text(spec[name])]
@@ -461,6 +461,7 @@ def build() -> str:
     w("")
 
     # the trim on a tester
+    typical_codes = next(r["codes"] for r in trim_rows if r["corner"] == "tt")
     w("## Trim on a tester")
     w("")
     w("The trim needs the output at 1.2 V, with OUT held at 0.6 V, at 27 temperatures: -40 to "
@@ -469,8 +470,8 @@ def build() -> str:
       "all. lietrim/trim.py turns these block curves into the 26 code bits (a few tens of "
       "milliseconds on one core here); the codes are then set on the pins and the output is "
       "read once more at 27 C. The test time is set by the tester's 27 temperature steps and "
-      "their settling. The trimmed codes at the five corners are given under Results; a "
-      "typical die trims near main code 30 with weights near 18/12/7/0.")
+      "their settling. The trimmed codes at the five corners are given under Results; the "
+      f"typical die trims to {typical_codes} (main/w1/w2/w3/w4).")
     w("")
 
     # area

@@ -194,7 +194,7 @@ README.md, "Results".
        1.08-1.32 V at tt (the line row's limit is 1 %); in power-down the output stack
        passes 56 nA into OUT at ff, 85 C
      - high
-     - ilm's leg and the il legs cascoded from pc (0.54 to 0.74 %, schematic, five
+     - ilm's leg and the il legs cascoded from pc (line 0.54 to 0.74 %, extracted, five
        corners); the output cascode's source pulled to VDD in power-down (0.30 nA)
      - rows line, line_trimmed, pd_out_leak
    * - C1
@@ -203,8 +203,9 @@ README.md, "Results".
      - high
      - clip module: g pair 8u/10u (V(it) 0.34 V or more), a cascode MN2C on the ih copy,
        2u self-cascode uppers; ltc_source's il legs and ilm cascoded (S3)
-     - rows line_trimmed (five corners) and line_trimmed_mismatch (20 samples); row
-       clip_line on the block (listed miss); make crossings
+     - rows line_trimmed (0.36 to 0.41 % at the five corners, CI of commit c3ea8a0) and
+       line_trimmed_mismatch (0.37 to 0.38 % over 20 samples); make crossings (0.32 to
+       0.64 %); row clip_line on the block (listed miss)
    * - C2
      - the high-TC loop has a second state with the kick MS3 carrying the loop; a 5 us
        dropout leaves the output 3.5 to 8 % high at fs and ff_hot, 85 C
@@ -225,8 +226,8 @@ README.md, "Results".
      - medium
      - ilm from its own cascoded mirror (MNY, MNM, with MNB setting the cascode gate), its
        PMOS leg cascoded like the il legs
-     - row ilm_ratio at five corners (0.30 to 0.65 %, schematic); the trim codes (w1 6
-       to 11 against 14 to 22)
+     - row ilm_ratio at five corners (0.30 to 0.66 %, extracted, CI of commit c3ea8a0);
+       the trim codes (w1 8 to 10 against 14 to 22)
    * - C5
      - sum_mirror's input cascodes leave saturation at ff, 85 C
      - medium

@@ -184,7 +184,8 @@ def main(argv: list[str] | None = None) -> int:
         return 1
 
 
-TRIM_FIGURES = ("err_1v2_pct", "iout27_err_pct", "tc_1v2_pct", "tc_1v08_pct", "tc_1v32_pct")
+TRIM_FIGURES = ("err_1v2_pct", "iout27_err_pct", "tc_1v2_pct", "tc_1v08_pct", "tc_1v32_pct",
+                "line_trimmed_pct")
 BLOCK_CONFIGS = ("ltc_source", "htc_source", "clip_module", "weight_dac")
 
 
@@ -209,7 +210,7 @@ def collect(build: str, out: str, label: str) -> int:
         raise RecordError(f"{values} does not start with signoff's header")
     with open(os.path.join(out, "rows_ci.csv"), "w") as f:
         f.write(f"# every row of signoff/lietrim.toml at every corner, as signoff wrote it; {made}\n")
-        f.write("# netlist: 'schematic' where any block of the bench is not drawn (sum_mirror);"
+        f.write("# netlist: 'schematic' where any block of the bench is not drawn (sum_mirror, pd_inv);"
                 " the four drawn blocks are extracted in every bench\n")
         f.writelines(body)
     rows, curves = [], []

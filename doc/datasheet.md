@@ -13,104 +13,135 @@ Lietrim is a trimmed 20 uA reference current sink for the bias network of an IHP
 | OUT | analog sink | 0.4 to 0.9 V | 20 uA into the pin after trim |
 | main5..main0 | static input | VDD or VSS | main trim code, main5 the MSB |
 | wn_4..wn_0 (n = 1..4) | static input | VDD or VSS | weight of module n, wn_4 the MSB |
+| pd | static input | VDD or VSS | power-down: VDD turns the IP off, OUT passes leakage |
 
 ## Key parameters
 
-Extracted core, five corners, from the CI run of 2026-12-25 at commit e5297a5, unless marked.
+Extracted core, five corners, from the CI run of 2026-12-25 at commit c3ea8a0 (bash .ci/run on a clean clone), unless marked.
 
 | Parameter | Min | Typ | Max | Unit |
 |---|---|---|---|---|
 | Supply | 1.08 | 1.2 | 1.32 | V |
 | Temperature | -40 | 27 | 85 | C |
-| Output at 27 C, 1.2 V, trimmed | 19.93 | 20.04 | 20.04 | uA |
-| Output, -40 to 85 C, 1.2 V, trimmed | 19.93 |  | 20.09 | uA |
-| Change from the 27 C value, -40 to 85 C, 1.2 V |  | 0.456 | 0.62 | % |
-| Line, 1.08 to 1.32 V |  | 0.721 | 0.815 | % |
-| Output compliance, change from 0.4 to 0.9 V |  | 0.595 | 0.681 | % |
-| Settling after a 10 us supply ramp |  | 2.85 | 5.31 | us |
-| Main trim step | 1.05 |  | 1.12 | % |
-| Supply current, tt, 27 C, 1.2 V |  | 46.4 |  | uA |
-| Output noise at 1 kHz, tt, 27 C (.noise) |  | 95.7 |  | pA/sqrt(Hz) |
-| Area of the drawn blocks as used (sum_mirror not drawn) |  | 50893 |  | um2 |
+| Output at 27 C, 1.2 V, trimmed | 19.94 | 20.02 | 20.02 | uA |
+| Output, -40 to 85 C, 1.2 V, trimmed | 19.92 |  | 20.08 | uA |
+| Change from the 27 C value, -40 to 85 C, 1.2 V |  | 0.174 | 0.397 | % |
+| Line, 1.08 to 1.32 V |  | 0.676 | 0.742 | % |
+| Output compliance, change from 0.4 to 0.9 V |  | 0.601 | 0.694 | % |
+| Settling after a 10 us supply ramp |  | 2.9 | 5.26 | us |
+| Main trim step | 1.09 |  | 1.11 | % |
+| Supply current, tt, 27 C, 1.2 V |  | 47.1 |  | uA |
+| Output noise at 1 kHz, tt, 27 C (.noise) |  | 96.7 |  | pA/sqrt(Hz) |
+| Area of the drawn blocks as used (sum_mirror and pd_inv not drawn) |  | 67641 |  | um2 |
+
+## Power-down
+
+With pd at VDD both loops sit at zero current, their start-up legs are off, every node that would float is clamped and OUT passes leakage only. The code pins keep their levels. pd's complement comes from an inverter inside the IP, so one static pin does it. When pd falls, the output returns to its value before power-down. Below 0.2 V on OUT in power-down the output cascode conducts backwards and the pin sources current (6 nA at 0.2 V, up to 2 uA near 0 V at ff, 85 C, schematic), so a load should hold OUT at 0.3 V or more. Figures from the CI run of 2026-12-25 at commit c3ea8a0 (bash .ci/run on a clean clone), the worst over the five corners and -40, 27 and 85 C unless a condition is given.
+
+| Parameter | Worst | Limit |
+|---|---|---|
+| Supply current in power-down, tt, 27 C, 1.2 V | 11.3 nA | <= 20 nA |
+| Supply current in power-down, ff, 85 C, 1.32 V | 308 nA | <= 1000 nA |
+| Current into OUT at 0.9 V in power-down, ff, 85 C | 0.304 nA | <= 10 nA |
+| Wake-up, pd falling to within 1 % of the value before | 8.56 us | <= 20 us |
+| Output 100 us after wake-up against the value before | 0.0308 % | <= 0.1 % |
+| Output 63 us after a 5 us supply dropout against the value before | 0.0165 % | <= 0.1 % |
 
 ## Results
 
-Every row of the specification and the project at every corner, from the CI run of 2026-12-25 at commit e5297a5. The four drawn blocks (ltc_source, htc_source, clip_module, weight_dac) are simulated from their extracted netlists with capacitance; sum_mirror is not drawn. A row whose bench holds sum_mirror is marked 'extracted core'; one whose bench holds only drawn blocks, 'extracted'. A cell gives the worst value at that corner over the row's temperatures.
+Every row of the specification and the project at every corner, from the CI run of 2026-12-25 at commit c3ea8a0 (bash .ci/run on a clean clone). The four drawn blocks (ltc_source, htc_source, clip_module, weight_dac) are simulated from their extracted netlists with capacitance; sum_mirror and the power-down inverter pd_inv are not drawn. A row whose bench holds them is marked 'extracted core'; one whose bench holds only drawn blocks, 'extracted'. A cell gives the worst value at that corner over the row's temperatures.
 
 | Row | Limit | tt | ss_cold | ff_hot | sf | fs | Netlist |
 |---|---|---|---|---|---|---|---|
-| function_typ | <= 3 % | 0.3994 |  |  |  |  | extracted core |
-| iout_27c | -1 to 1 % | 0.2072 | -0.1997 | 0.1105 | -0.3442 | -0.1314 | extracted core |
-| tempco_1v2 | <= 3 % | 0.4557 | 0.4397 | 0.3535 | 0.6201 | 0.2234 | extracted core |
-| tempco_1v08 | <= 4 % | 0.8327 | 0.7124 | 0.6974 | 0.6158 | 0.609 | extracted core |
-| tempco_1v32 | <= 4 % | 0.5585 | 0.8082 | 0.6558 | 0.9606 | 0.5148 | extracted core |
-| tempco_stretch (stretch) | <= 1.5 % | 0.4557 | 0.4397 | 0.3535 | 0.6201 | 0.2234 | extracted core |
-| mismatch_retrimmed | <= 3 % | 20 samples: mean 0.622, worst 1.7 |  |  |  |  | extracted core |
-| line | <= 1 % | 0.7214 | 0.8147 | 0.6878 | 0.7143 | 0.7765 | extracted core |
-| compliance | <= 2 % | 0.5948 | 0.5558 | 0.681 | 0.5623 | 0.6432 | extracted core |
-| supply_current | <= 120 uA | 46.36 |  |  |  |  | extracted core |
-| startup_settle | <= 20 us | 2.85 | 5.308 | 0.9756 | 3.064 | 2.735 | extracted core |
-| startup_not_zero | >= 10 uA | 18.67 | 15.57 | 22.85 | 18.66 | 18.66 | extracted core |
-| ltc_startup_settle | <= 20 us | 0.2399 | 0 | 0.2134 | 0.253 | 0.2379 | no simulation (a curve file) |
-| ltc_startup_not_zero | >= 0.3 uA | 0.9016 | 0.7321 | 1.13 | 0.8897 | 0.9112 | no simulation (a curve file) |
-| htc_startup_settle | <= 20 us | 0 | 0 | 0 | 0 | 0 | no simulation (a curve file) |
-| htc_startup_not_zero | >= 0.1 uA | 1.425 | 1.46 | 1.39 | 1.584 | 1.269 | no simulation (a curve file) |
-| main_trim_span_down | >= 30 % | 35.15 | 35.14 | 35.06 | 35.15 | 35.17 | extracted core |
-| main_trim_span_up | >= 30 % | 34.19 | 34.06 | 34.33 | 34.13 | 34.26 | extracted core |
-| main_trim_step_max | <= 1.3 % | 1.106 | 1.099 | 1.118 | 1.103 | 1.11 | extracted core |
-| main_trim_step_min | >= 0.7 % | 1.094 | 1.098 | 1.051 | 1.097 | 1.09 | extracted core |
-| ratio_hot | >= 1 | 1.63 | 1.952 | 1.341 | 1.795 | 1.472 | no simulation (a curve file) |
-| ratio_cold | <= 5 | 3.269 | 3.789 | 2.806 | 3.502 | 3.05 | no simulation (a curve file) |
-| ltc_zero_settle | <= 20 us | 2.802 | 2.931 | 2.585 | 2.834 | 2.767 | no simulation (a curve file) |
-| ltc_zero_not_zero | >= 0.3 uA | 0.9558 | 0.7999 | 1.166 | 0.9525 | 0.9574 | no simulation (a curve file) |
-| htc_zero_settle | <= 20 us | 0.8414 | 1.033 | 0.4189 | 0.9763 | 0.5585 | no simulation (a curve file) |
-| htc_zero_not_zero | >= 0.1 uA | 1.761 | 1.46 | 2.373 | 1.584 | 1.787 | no simulation (a curve file) |
-| startup_leg_leak_ltc | <= 1 nA |  |  | 0.128 |  |  | extracted core |
-| startup_leg_leak_htc | <= 1 nA |  |  | 0.3683 |  |  | extracted core |
-| code_pin_leak | <= 5 nA |  |  | 4.728 |  |  | extracted core |
-| trim_cold_end_w3 | 7 to 7 | 7 | 7 | 7 | 7 | 7 | no simulation (a curve file) |
-| trim_cold_end_main | 28 to 28 | 28 | 28 | 28 | 28 | 28 | no simulation (a curve file) |
-| model_agreement | <= 1 % | 0.2444 | 0.4599 | 0.04647 | 0.2096 | 0.5305 | extracted core, model bench (make records) |
-| model_thresholds | <= 2 % | 0.02001 | 0.0292 | 0.01187 | 0.02455 | 0.01572 | extracted core, model bench (make records) |
-| model_dac_steps | <= 2 % | 0.06344 | 0.05364 | 0.08642 | 0.06305 | 0.06828 | extracted core, model bench (make records) |
+| function_typ | <= 3 % | 0.2689 |  |  |  |  | extracted core |
+| iout_27c | -1 to 1 % | 0.1212 | -0.09158 | -0.05437 | -0.3203 | -0.007193 | extracted core |
+| tempco_1v2 | <= 3 % | 0.1742 | 0.3262 | 0.3523 | 0.3249 | 0.3968 | extracted core |
+| tempco_1v08 | <= 4 % | 0.496 | 0.3818 | 0.7001 | 0.3379 | 0.4718 | extracted core |
+| tempco_1v32 | <= 4 % | 0.4464 | 0.6531 | 0.532 | 0.5983 | 0.7083 | extracted core |
+| tempco_stretch (stretch) | <= 1.5 % | 0.1742 | 0.3262 | 0.3523 | 0.3249 | 0.3968 | extracted core |
+| mismatch_retrimmed | <= 3 % | 20 samples: mean 0.368, worst 0.596 |  |  |  |  | extracted core |
+| line | <= 1 % | 0.6756 | 0.7424 | 0.6577 | 0.6616 | 0.7013 | extracted core |
+| compliance | <= 2 % | 0.6014 | 0.5597 | 0.6938 | 0.5671 | 0.6524 | extracted core |
+| supply_current | <= 120 uA | 47.12 |  |  |  |  | extracted core |
+| startup_settle | <= 20 us | 2.902 | 5.264 | 1.014 | 3.057 | 3.574 | extracted core |
+| startup_not_zero | >= 10 uA | 18.97 | 16.17 | 22.74 | 19.09 | 18.82 | extracted core |
+| ltc_startup_settle | <= 20 us | 0.211 | 0.3897 | 0.2071 | 0.2333 | 0.2163 | extracted |
+| ltc_startup_not_zero | >= 0.3 uA | 0.9416 | 0.7853 | 1.152 | 0.938 | 0.9434 | extracted |
+| htc_startup_settle | <= 20 us | 0 | 0 | 0 | 0 | 0 | extracted |
+| htc_startup_not_zero | >= 0.1 uA | 1.424 | 1.459 | 1.388 | 1.583 | 1.268 | extracted |
+| main_trim_span_down | >= 30 % | 35.16 | 35.14 | 35.07 | 35.15 | 35.17 | extracted core |
+| main_trim_span_up | >= 30 % | 34.18 | 34.05 | 34.31 | 34.13 | 34.26 | extracted core |
+| main_trim_step_max | <= 1.3 % | 1.105 | 1.099 | 1.11 | 1.103 | 1.109 | extracted core |
+| main_trim_step_min | >= 0.7 % | 1.097 | 1.097 | 1.087 | 1.098 | 1.097 | extracted core |
+| model_agreement | <= 1 % | 0.2509 |  |  |  |  | extracted core |
+| model_thresholds | <= 2 % | 1.605 |  |  |  |  | extracted core |
+| model_dac_steps | <= 2 % | 0.06245 |  |  |  |  | extracted core |
+| ratio_hot | >= 1 | 1.645 | 1.969 | 1.352 | 1.811 | 1.485 | extracted |
+| ratio_cold | <= 5 | 3.319 | 3.845 | 2.848 | 3.557 | 3.097 | extracted |
+| ltc_zero_settle | <= 20 us | 3.579 | 4.379 | 3.256 | 3.526 | 3.678 | extracted |
+| ltc_zero_vs_ramp | <= 0.1 % | 1.027e-05 | 1.173e-05 | 0 | 9.906e-05 | 1.027e-05 | extracted |
+| ltc_zero_kick | <= 1 nA | 0.001139 | 9.746e-05 | 0.01206 | 0.000314 | 0.00413 | extracted |
+| htc_zero_settle | <= 20 us | 2.202 | 2.834 | 1.868 | 2.161 | 2.251 | extracted |
+| htc_zero_not_zero | >= 0.1 uA | 1.424 | 1.459 | 1.388 | 1.583 | 1.268 | extracted |
+| htc_zero_vs_ramp | <= 0.1 % | 3.992e-06 | 9.358e-06 | 7.763e-06 | 5.879e-06 | 3.134e-06 | extracted |
+| htc_zero_kick | <= 1 nA | 0.0002719 | 2.584e-05 | 0.004405 | 8.222e-05 | 0.001155 | extracted |
+| htc_zero_st | <= 100 mV | 1.749 | 0.8284 | 3.385 | 1.583 | 1.977 | extracted |
+| startup_leg_leak_ltc | <= 1 nA |  |  | 0.1281 |  |  | extracted core |
+| startup_leg_leak_htc | <= 1 nA |  |  | 0.09152 |  |  | extracted core |
+| code_pin_leak | <= 5 nA |  |  | 2.417 |  |  | extracted core |
+| trim_cold_end_w3 | 7 to 7 | 7 | 7 | 7 | 7 | 7 | extracted |
+| trim_cold_end_main | 28 to 28 | 28 | 28 | 28 | 28 | 28 | extracted |
+| ilm_ratio | <= 1 % | 0.3982 | 0.2971 | 0.6588 | 0.3719 | 0.4253 | extracted |
+| pd_idd_typ | <= 20 nA | 11.31 |  |  |  |  | extracted core |
+| pd_idd_hot | <= 1000 nA |  |  | 308.3 |  |  | extracted core |
+| pd_out_leak | <= 10 nA |  |  | 0.3039 |  |  | extracted core |
+| wake_time | <= 20 us | 7.072 | 8.564 | 6.137 | 6.998 | 7.187 | extracted core |
+| wake_end | <= 0.1 % | 0.0194 | 0.03075 | 0.003291 | 0.0228 | 0.02659 | extracted core |
+| dropout_end | <= 0.1 % | 0.0165 | 0.01008 | 0.008694 | 0.015 | 0.01646 | extracted core |
+| wake_kick | <= 1 nA | 0.001139 | 9.744e-05 | 0.01208 | 0.0003141 | 0.004131 | extracted core |
+| line_trimmed | <= 1 % | 0.375 | 0.4147 | 0.3604 | 0.3661 | 0.3863 | extracted core |
+| line_trimmed_mismatch | <= 1 % | 0.3804 |  |  |  |  | extracted core |
+| model_agreement | <= 1 % | 0.2509 | 0.3372 | 0.1351 | 0.2274 | 0.2789 | extracted core, model bench (make records) |
+| model_thresholds | <= 2 % | 1.605 | 1.766 | 1.434 | 1.617 | 1.604 | extracted core, model bench (make records) |
+| model_dac_steps | <= 2 % | 0.06245 | 0.05325 | 0.0821 | 0.06103 | 0.06765 | extracted core, model bench (make records) |
 
-The model bench's rows are from make records of 2026-12-25 at commit 3aa51e7; in CI they run at tt only.
+The model bench's rows are from make records of 2026-12-25 at commit af7642b; in CI they run at tt only.
 
-The trim on the schematic (every block from ip/), from make records of 2026-12-25 at commit 3aa51e7, against the extracted core, from the CI run of 2026-12-25 at commit e5297a5: codes main/w1/w2/w3/w4 and worst errors in %.
+The trim on the schematic (every block from ip/), from make records of 2026-12-25 at commit af7642b, against the extracted core, from the CI run of 2026-12-25 at commit c3ea8a0 (bash .ci/run on a clean clone): codes main/w1/w2/w3/w4 and worst errors in %.
 
 | Corner | Codes, schematic | Error, schematic | Tempco 1.2 V, schematic | Codes, extracted | Error, extracted | Tempco 1.2 V | Tempco 1.08 V | Tempco 1.32 V |
 |---|---|---|---|---|---|---|---|---|
-| tt | 29/18/13/3/0 | 0.506 | 0.543 | 30/18/12/7/0 | 0.399 | 0.456 | 0.833 | 0.558 |
-| ss_cold | 44/21/17/11/0 | 0.265 | 0.454 | 44/22/17/11/0 | 0.239 | 0.44 | 0.712 | 0.808 |
-| ff_hot | 15/14/9/0/0 | 0.362 | 0.442 | 16/14/8/0/0 | 0.449 | 0.353 | 0.697 | 0.656 |
-| sf | 29/17/13/9/0 | 0.288 | 0.372 | 30/16/14/8/0 | 0.365 | 0.62 | 0.616 | 0.961 |
-| fs | 30/18/12/3/0 | 0.429 | 0.462 | 31/17/12/5/0 | 0.354 | 0.223 | 0.609 | 0.515 |
+| tt | 36/9/6/3/0 | 0.289 | 0.156 | 37/9/6/3/0 | 0.269 | 0.174 | 0.496 | 0.446 |
+| ss_cold | 52/11/8/6/0 | 0.284 | 0.417 | 53/10/9/5/0 | 0.234 | 0.326 | 0.382 | 0.653 |
+| ff_hot | 21/6/4/0/0 | 0.47 | 0.728 | 21/8/3/0/0 | 0.407 | 0.352 | 0.7 | 0.532 |
+| sf | 36/8/7/3/0 | 0.278 | 0.478 | 36/9/7/3/0 | 0.33 | 0.325 | 0.338 | 0.598 |
+| fs | 37/9/5/0/0 | 0.371 | 0.413 | 38/8/6/0/0 | 0.39 | 0.397 | 0.472 | 0.708 |
 
 ![Trimmed output at the five corners](plot_trimmed.png)
 
 ## Model
 
-The error model (lietrim/model.py) writes the output as I_out = K [main(c) u(T) + sum_n w_n f_n(T)], where f_n = clip(I_HTC - n u, 0, u) as the module passes it (gain, knee, floor and soft corners). Every parameter is fitted from block benches that the model bench simulates at the same corner. The model runs the product's trim on its own curves, and the transistors are then simulated with the model's codes. Figures below are from make records of 2026-12-25 at commit 3aa51e7, drawn blocks extracted.
+The error model (lietrim/model.py) writes the output as I_out = K [main(c) u(T) + sum_n w_n f_n(T)], where f_n = clip(I_HTC - n u, 0, u) as the module passes it (gain, knee, floor and soft corners). Every parameter is fitted from block benches that the model bench simulates at the same corner. The model runs the product's trim on its own curves, and the transistors are then simulated with the model's codes. Figures below are from make records of 2026-12-25 at commit af7642b, drawn blocks extracted.
 
 | Corner | Model codes | Model worst error | Transistors, model codes | Model against transistors |
 |---|---|---|---|---|
-| tt | 31/16/13/6/0 | 0.321 % | 0.566 % | 0.244 % |
-| ss_cold | 44/23/16/12/0 | 0.228 % | 0.588 % | 0.46 % |
-| ff_hot | 16/14/8/0/0 | 0.421 % | 0.449 % | 0.0465 % |
-| sf | 30/17/13/8/0 | 0.311 % | 0.521 % | 0.21 % |
-| fs | 31/18/12/0/0 | 0.431 % | 0.61 % | 0.53 % |
-| ss_resbcs | 14/14/11/7/0 | 0.394 % | 0.383 % | 0.237 % |
-| ff_reswcs | 48/20/13/0/0 | 0.338 % | 0.717 % | 0.39 % |
+| tt | 37/9/6/2/0 | 0.269 % | 0.267 % | 0.251 % |
+| ss_cold | 52/12/9/5/0 | 0.208 % | 0.355 % | 0.337 % |
+| ff_hot | 21/8/3/0/0 | 0.536 % | 0.407 % | 0.135 % |
+| sf | 36/10/6/4/0 | 0.294 % | 0.515 % | 0.227 % |
+| fs | 38/8/6/0/0 | 0.388 % | 0.39 % | 0.279 % |
+| ss_resbcs | 20/7/6/3/0 | 0.294 % | 0.505 % | 0.219 % |
+| ff_reswcs | 55/10/6/0/0 | 0.378 % | 0.406 % | 0.509 % |
 
-With the 1.2 V codes, at tt, the model and the transistors over -40 to 85 C at each supply (make records of 2026-12-25 at commit 3aa51e7):
+With the 1.2 V codes, at tt, the model and the transistors over -40 to 85 C at each supply (make records of 2026-12-25 at commit af7642b):
 
 | Supply | Model worst error | Transistors worst error | Difference |
 |---|---|---|---|
-| 1.08 V | 0.76 % | 0.545 % | 0.275 % |
-| 1.14 V | 0.506 % | 0.368 % | 0.257 % |
-| 1.2 V | 0.321 % | 0.566 % | 0.244 % |
-| 1.26 V | 0.509 % | 0.742 % | 0.233 % |
-| 1.32 V | 0.685 % | 0.906 % | 0.222 % |
+| 1.08 V | 0.604 % | 0.377 % | 0.271 % |
+| 1.14 V | 0.429 % | 0.217 % | 0.261 % |
+| 1.2 V | 0.269 % | 0.267 % | 0.251 % |
+| 1.26 V | 0.185 % | 0.422 % | 0.242 % |
+| 1.32 V | 0.336 % | 0.566 % | 0.233 % |
 
 ## Residual split
 
@@ -118,43 +149,43 @@ By the model at each corner: the segment ripple is the worst error with the main
 
 | Corner | Segment ripple | DAC quantisation | Mismatch |
 |---|---|---|---|
-| tt | 0.197 % | 0.124 % | +0.17 % mean, +0.786 % at 3 sigma |
-| ss_cold | 0.164 % | 0.0645 % |  |
-| ff_hot | 0.226 % | 0.195 % |  |
-| sf | 0.197 % | 0.115 % |  |
-| fs | 0.271 % | 0.16 % |  |
-| ss_resbcs | 0.171 % | 0.222 % |  |
-| ff_reswcs | 0.237 % | 0.101 % |  |
+| tt | 0.138 % | 0.132 % | +0.0748 % mean, +0.329 % at 3 sigma |
+| ss_cold | 0.103 % | 0.105 % |  |
+| ff_hot | 0.149 % | 0.387 % |  |
+| sf | 0.141 % | 0.153 % |  |
+| fs | 0.147 % | 0.241 % |  |
+| ss_resbcs | 0.134 % | 0.159 % |  |
+| ff_reswcs | 0.142 % | 0.236 % |  |
 
 ![Residual split](plot_residual.png)
 
 ## Mismatch
 
-Each die re-trimmed, worst error from 20 uA over -40 to 85 C at 1.2 V, tt (make records of 2026-12-25 at commit 3aa51e7). The model's dies draw each block's parameters from a Gaussian with the mean and covariance of the block benches at 20 mismatch seeds (one draw a block instance). The transistor samples are the trim bench's 20 mismatch samples from the CI run of 2026-12-25 at commit e5297a5.
+Each die re-trimmed, worst error from 20 uA over -40 to 85 C at 1.2 V, tt (make records of 2026-12-25 at commit af7642b). The model's dies draw each block's parameters from a Gaussian with the mean and covariance of the block benches at 20 mismatch seeds (one draw a block instance). The transistor samples are the trim bench's 20 mismatch samples from the CI run of 2026-12-25 at commit c3ea8a0.
 
 | Set | Mean | Sigma | Mean + 3 sigma | Worst | Yield +-3 % | Yield +-1.5 % | Yield +-1 % |
 |---|---|---|---|---|---|---|---|
-| model, 1000 dies | 0.492 % | 0.205 % | 1.11 % | 3.28 % | 99.9 % | 99.6 % | 96.6 % |
-| model, the 20 sampled block benches | 0.581 % | 0.345 % | 1.62 % | 1.45 % | 100 % | 100 % | 85 % |
-| transistors, 20 samples (extracted core) | 0.622 % | 0.287 % | 1.48 % | 1.7 % | 100 % | 95 % | 95 % |
+| model, 1000 dies | 0.344 % | 0.0847 % | 0.598 % | 0.891 % | 100 % | 100 % | 100 % |
+| model, the 20 sampled block benches | 0.35 % | 0.0924 % | 0.627 % | 0.571 % | 100 % | 100 % | 100 % |
+| transistors, 20 samples (extracted core) | 0.368 % | 0.108 % | 0.693 % | 0.596 % | 100 % | 100 % | 100 % |
 
-The model's dies read a mean of 0.492 % against 0.622 % for the transistor samples, and the model of the 20 sampled block benches 0.581 %: the model does not see what superposition misses in the whole circuit (the trim bench's own predicted and measured worst errors differ by up to a few tenths of a percent), so its yields are read as an upper bound.
+The model's dies read a mean of 0.344 % against 0.368 % for the transistor samples, and the model of the 20 sampled block benches 0.35 %: the model does not see what superposition misses in the whole circuit (the trim bench's own predicted and measured worst errors differ by up to a few tenths of a percent), so its yields are read as an upper bound.
 
 ![Mismatch](plot_mismatch.png)
 
 ## DAC linearity
 
-INL against the end-point line and DNL, in LSB, worst over every code and -40 to 85 C, by the model from each corner's fitted bit steps (no mismatch); the check sets whole codes in the chain's transistors at 27 C against the model's bit sum (make records of 2026-12-25 at commit 3aa51e7).
+INL against the end-point line and DNL, in LSB, worst over every code and -40 to 85 C, by the model from each corner's fitted bit steps (no mismatch); the check sets whole codes in the chain's transistors at 27 C against the model's bit sum (make records of 2026-12-25 at commit af7642b).
 
 | Corner | Main INL | Main DNL | Weight INL | Weight DNL | Main check | Weight check |
 |---|---|---|---|---|---|---|
-| tt | 0.031 | 0.063 | 0.00016 | 0.00031 | 0.13 | 0.0012 |
-| ss_cold | 0.013 | 0.026 | 0.0002 | 0.00039 | 0.043 | 0.00019 |
-| ff_hot | 0.05 | 0.085 | 0.00057 | 0.0011 | 0.29 | 0.0038 |
-| sf | 0.023 | 0.045 | 0.00035 | 0.0007 | 0.083 | 0.0024 |
-| fs | 0.04 | 0.077 | 0.00017 | 0.00033 | 0.2 | 0.00029 |
+| tt | 0.035 | 0.071 | 0.00016 | 0.00032 | 0.13 | 0.0011 |
+| ss_cold | 0.014 | 0.027 | 0.0002 | 0.0004 | 0.043 | 0.00018 |
+| ff_hot | 0.063 | 0.13 | 0.00055 | 0.0011 | 0.3 | 0.0038 |
+| sf | 0.024 | 0.048 | 0.00034 | 0.00068 | 0.084 | 0.0023 |
+| fs | 0.048 | 0.095 | 0.00016 | 0.00033 | 0.2 | 0.00026 |
 
-With mismatch (the 20 sampled block benches at tt, 27 C): main DAC INL up to 0.24 LSB and DNL up to 0.37 LSB; the 80 weight DACs INL up to 0.12 LSB and DNL up to 0.18 LSB. The model's bit sum agrees with each sample's chain to 0.4 LSB or better.
+With mismatch (the 20 sampled block benches at tt, 27 C): main DAC INL up to 0.29 LSB and DNL up to 0.38 LSB; the 80 weight DACs INL up to 0.12 LSB and DNL up to 0.2 LSB. The model's bit sum agrees with each sample's chain to 0.47 LSB or better.
 
 ## Noise
 
@@ -162,30 +193,30 @@ Output current noise from ngspice's .noise, a small-signal analysis at the trimm
 
 | Figure | Value | Unit |
 |---|---|---|
-| Density at 10 Hz | 926 | pA/sqrt(Hz) |
-| Density at 1 kHz | 95.7 | pA/sqrt(Hz) |
-| Density at 100 kHz | 24.4 | pA/sqrt(Hz) |
-| White level (A/f + B through 10 Hz and 100 kHz) | 22.6 | pA/sqrt(Hz) |
-| 1/f corner (density at sqrt(2) times the white level) | 19.9 | kHz |
-| Integrated, 0.1 to 10 Hz | 6.28 | nA rms |
-| Integrated, 10 Hz to 1 MHz | 17.5 | nA rms |
+| Density at 10 Hz | 934 | pA/sqrt(Hz) |
+| Density at 1 kHz | 96.7 | pA/sqrt(Hz) |
+| Density at 100 kHz | 25.4 | pA/sqrt(Hz) |
+| White level (A/f + B through 10 Hz and 100 kHz) | 23.6 | pA/sqrt(Hz) |
+| 1/f corner (density at sqrt(2) times the white level) | 18 | kHz |
+| Integrated, 0.1 to 10 Hz | 6.34 | nA rms |
+| Integrated, 10 Hz to 1 MHz | 18.4 | nA rms |
 
 ![Noise density](plot_noise.png)
 
 ## Trim on a tester
 
-The trim needs the output at 1.2 V, with OUT held at 0.6 V, at 27 temperatures: -40 to 85 C in 5 K steps and 27 C. At each temperature the tester reads the output with every code bit off and then with each of the 26 bits alone on, 27 readings, so 729 readings in all. lietrim/trim.py turns these block curves into the 26 code bits (a few tens of milliseconds on one core here); the codes are then set on the pins and the output is read once more at 27 C. The test time is set by the tester's 27 temperature steps and their settling. The trimmed codes at the five corners are given under Results; a typical die trims near main code 30 with weights near 18/12/7/0.
+The trim needs the output at 1.2 V, with OUT held at 0.6 V, at 27 temperatures: -40 to 85 C in 5 K steps and 27 C. At each temperature the tester reads the output with every code bit off and then with each of the 26 bits alone on, 27 readings, so 729 readings in all. lietrim/trim.py turns these block curves into the 26 code bits (a few tens of milliseconds on one core here); the codes are then set on the pins and the output is read once more at 27 C. The test time is set by the tester's 27 temperature steps and their settling. The trimmed codes at the five corners are given under Results; the typical die trims to 37/9/6/3/0 (main/w1/w2/w3/w4).
 
 ## Layout
 
-Areas of the drawn blocks from signoff (the CI run of 2026-12-25 at commit e5297a5); the core uses one low-TC source, one high-TC source, and four of each clipping module and weight DAC.
+Areas of the drawn blocks from signoff (the CI run of 2026-12-25 at commit c3ea8a0 (bash .ci/run on a clean clone)); the core uses one low-TC source, one high-TC source, and four of each clipping module and weight DAC.
 
 | Block | Area (um2) |
 |---|---|
-| ltc_source | 10301 |
-| htc_source | 7236.2 |
-| clip_module | 1018.5 |
-| weight_dac | 7320.4 |
+| ltc_source | 13439 |
+| htc_source | 8141 |
+| clip_module | 3819.1 |
+| weight_dac | 7696.2 |
 
 ![ltc_source](layout_ltc_source.png)
 ![htc_source](layout_htc_source.png)

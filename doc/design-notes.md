@@ -45,7 +45,9 @@ from the project's root on 2026-12-25.
   a polish within 4 codes gives 34/21/12/27/0 and 1.26 %, within 5 codes 1.20 %, within 6
   codes 1.05 %. The target is reachable with a wider polish, which the architecture's
   procedure (polish within 3 codes) does not allow, so the procedure stays as specified
-  and the sample stays listed.
+  and the sample stays listed. The second release's architecture widened the polish to 6 codes; with
+  ilm following u the weights changed too, and in the CI run of commit c3ea8a0 the sample
+  trims to 39/10/7/4/0 with 0.34 % (worst of the 20 samples 0.60 %, sample 9).
 
 - **A 6-code polish hides a bound.** Step 4 now searches 6 codes about steps 1 to 3
   (13^5 candidates at most, predicted at once in about 0.05 s). Held alone, one code past a
