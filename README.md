@@ -80,7 +80,8 @@ ip/. All are ngspice 45 with the kit's corner models, from the project's root on
 
 - **CI**: `bash .ci/run` on a clean clone of commit c3ea8a0 with an empty HOME (`signoff
   run` of every configuration, extracted), which also ran the 20 mismatch samples. Every
-  figure below without another name comes from this run.
+  figure below without another name comes from this run. The same run on commit 5303070
+  gave the same figures and took 20.6 min and 142 CPU-min on 8 cores.
 - **cross**: `make crossings` at commit af7642b (extracted; the trim also on the schematic).
 - **rc**: `make rc` at commit af7642b (tt, extracted with and without wire resistance).
 - **records**: `make records` at commit af7642b, its transistor samples from a `make test`
