@@ -434,8 +434,8 @@ and its current returns to its value before power-down within 0.1 % (bench htc_p
   (row code_pin_leak, make test of 2026-12-25, extracted core). Most of the gate area was the
   six main switches at 2u/0.5u. Fix: each main switch scales with its leg's current (bit 5
   2u, bit 4 1u, bit 3 0.5u, bits 0 to 2 0.3u, all L = 0.5u), so every leg keeps the 32-unit
-  leg's current density: 2.42 nA at ff, 125 C, with main_dac's steps and spans unchanged to
-  0.001 % (sim tt, ss_cold, ff_hot).
+  leg's current density: 2.42 nA at ff, 125 C, with main_dac's steps and spans moved by
+  0.003 % at most (sim tt, ss_cold, ff_hot).
 - **Slow return of an off module after power-down.** Each DAC's iin is clamped to VDD in
   power-down. After wake-up a module that is off on the hot side passes only its floor of a
   few nA, so its DAC diode takes about 100 us to come down by 0.09 V to its running value,
