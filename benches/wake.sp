@@ -8,17 +8,7 @@ Vsup vsrc 0 PWL(0 0 10u {vdd} 200u {vdd} 201u 0 206u 0 207u {vdd})
 XMLD ld ld vsrc vsrc sg13_lv_pmos w=10u l=1u as=3p ad=3p ps=20.6u pd=20.6u
 VPRB ld out 0
 
-* copies of both start-up kick devices at their loops' voltages
-EKLD kld 0 xdut.xltc.pg 0 1
-EKLG klg 0 xdut.xltc.st 0 1
-EKLS kls 0 xdut.xltc.g 0 1
-VKL kld kldi 0
-XKL kldi klg kls 0 sg13_lv_nmos w=0.3u l=2u ng=1 m=1 as=0.1p ad=0.1p ps=1.2u pd=1.2u
-EKHD khd 0 xdut.xhtc.pb 0 1
-EKHG khg 0 xdut.xhtc.st 0 1
-EKHS khs 0 xdut.xhtc.x 0 1
-VKH khd khdi 0
-XKH khdi khg khs 0 sg13_lv_nmos w=0.15u l=20u ng=1 m=1 as=0.05p ad=0.05p ps=0.9u pd=0.9u
+.include benches/kicks.inc
 
 .control
 * power-down from 60 to 100 us, 1 ns edges
