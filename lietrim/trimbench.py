@@ -144,9 +144,22 @@ def figures(sweeps: dict[float, tuple[np.ndarray, np.ndarray]]) -> dict[str, flo
         "tc_1v2_pct": measure.worst_dev_pct(i12, i27),
         "tc_1v08_pct": measure.worst_dev_pct(sweeps[1.08][1], i27),
         "tc_1v32_pct": measure.worst_dev_pct(sweeps[1.32][1], i27),
-        "line_trimmed_pct": float(max(np.max(np.abs(sweeps[v][1] / i12 - 1))
-                                      for v in (1.08, 1.32)) * 100),
+        "line_trimmed_pct": line_change_pct(sweeps),
     }
+
+
+def line_change_pct(sweeps: dict[float, tuple[np.ndarray, np.ndarray]]) -> float:
+    """The trimmed line as the line row takes it: at each temperature the change over the
+    supplies (max - min) as a share of the 1.2 V value; the worst temperature's."""
+    missing = [v for v in SUPPLIES if v not in sweeps]
+    if missing:
+        raise ValueError(f"no trimmed sweep at {missing[0]:g} V")
+    temp = sweeps[1.2][0]
+    for v in SUPPLIES:
+        if not np.array_equal(sweeps[v][0], temp):
+            raise ValueError(f"the {v:g} V sweep is not on the 1.2 V sweep's temperatures")
+    outputs = np.array([sweeps[v][1] for v in SUPPLIES])
+    return max(measure.change_pct(outputs[:, k], sweeps[1.2][1][k]) for k in range(temp.size))
 
 
 def run(header: str, cells: str, workdir: str) -> int:
