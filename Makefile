@@ -11,6 +11,7 @@
 #                                 trim on the schematic at every corner and crossing (outside CI)
 #   make noise                    .noise of the trimmed output and the resistor check at tt (outside CI)
 #   make rc                       htc_source's wiring share of its mirror currents, RC-extracted (outside CI)
+#   make tester                   the trim on a make test run's curves with reading noise (outside CI)
 # signoff is the project's sign-off tool (signoff help); only SIGNOFF PASS is signed off.
 
 PYTHON ?= python3
@@ -22,7 +23,7 @@ RUN_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r
 LAYOUTS := ltc_source htc_source clip_module weight_dac
 
-.PHONY: setup run test pytest rules signoff sim cases layout png crossings records collect datasheet
+.PHONY: setup run test pytest rules signoff sim cases layout png crossings records collect datasheet tester
 
 # the Python packages that the benches and tests import (requirements.txt)
 setup:
@@ -98,6 +99,11 @@ records: setup layout
 CI_LABEL ?= make test of $(shell date +%F)
 collect:
 	$(PYTHON) -m lietrim.records collect build --label "$(CI_LABEL)"
+
+# the trim on the five corners' block curves of a make test run (TRANSISTORS), each reading
+# with noise added, into doc/records/tester_noise.csv: the reading repeatability that the trim needs
+tester: setup
+	$(PYTHON) -m lietrim.tester $(TRANSISTORS) --label "$(TRANSISTORS_LABEL)"
 
 # doc/datasheet.md and its plots from doc/records/ (matplotlib is needed here only)
 datasheet: setup

@@ -12,7 +12,7 @@ import numpy as np
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
 
-from lietrim import measure  # noqa: E402
+from lietrim import measure, tester  # noqa: E402
 
 RECORDS = os.path.join(ROOT, "doc", "records")
 CORNERS = ("tt", "ss_cold", "ff_hot", "sf", "fs")
@@ -170,6 +170,8 @@ def build() -> str:
     linm_c, linm = read("linearity_mismatch.csv")
     sup_c, supply = read("supply_tt.csv")
     noise_c, noise_rows = read("noise_tt.csv")
+    pins_c, pins = read("pd_pins.csv")
+    tester_c, tester_rows = read("tester_noise.csv")
 
     ci_run = source(rows_c)
     records_run = source(mc_c)
@@ -251,24 +253,43 @@ def build() -> str:
     # power-down and wake-up
     w("## Power-down")
     w("")
+    pin = {r["corner"]: {k: number(v) for k, v in r.items() if k != "corner"} for r in pins}
+    for corner in ("tt", "ff_hot"):
+        if corner not in pin:
+            raise DatasheetError(f"pd_pins.csv has no row for {corner}")
+        pin[corner]["all_na"] = sum(pin[corner][k] for k in ("vdd_na", "pd_pin_na", "code_pins_na"))
     w("With pd at VDD both loops sit at zero current, their start-up legs are off, every node "
       "that would float is clamped and OUT passes leakage only. The code pins keep their levels. "
       "pd's complement comes from an inverter inside the IP, so one static pin does it. When pd "
       "falls, the output returns to its value before power-down. Below 0.2 V on OUT in "
       "power-down the output cascode conducts backwards and the pin sources current (6 nA at "
-      "0.2 V, up to 2 uA near 0 V at ff, 85 C, schematic), so a load should hold OUT at 0.3 V "
+      "0.2 V and a few uA at 0 V at ff, 85 C, schematic), so a load should hold OUT at 0.3 V "
       f"or more. Figures from {ci_run}, the worst over the five corners and -40, 27 and 85 C "
       "unless a condition is given.")
     w("")
-    pd_rows = [("pd_idd_typ", "Supply current in power-down, tt, 27 C, 1.2 V", "nA"),
-               ("pd_idd_hot", "Supply current in power-down, ff, 85 C, 1.32 V", "nA"),
+    w("The supply current in power-down is the VDD pin's alone. The pd pin draws gate current "
+      "on top of it, into the long NMOS clamps that it drives, and the code pins draw their "
+      "switches' gate leakage, so the driver of pd and of the code pins must supply those "
+      f"currents. In all, with every code bit on and OUT at 0.9 V, the IP draws "
+      f"{fmt(pin['tt']['all_na'])} nA in power-down at tt, 27 C, 1.2 V "
+      f"({'more' if pin['tt']['all_na'] > 20 else 'less'} than the 20 nA that the VDD pin is held to) and "
+      f"{fmt(pin['ff_hot']['all_na'])} nA at ff, 85 C, 1.32 V ({source(pins_c)}).")
+    w("")
+    pd_rows = [("pd_idd_typ", "VDD pin current in power-down, tt, 27 C, 1.2 V", "nA"),
+               ("pd_idd_hot", "VDD pin current in power-down, ff, 85 C, 1.32 V", "nA"),
                ("pd_out_leak", "Current into OUT at 0.9 V in power-down, ff, 85 C", "nA"),
                ("wake_time", "Wake-up, pd falling to within 1 % of the value before", "us"),
                ("wake_end", "Output 100 us after wake-up against the value before", "%"),
                ("dropout_end", "Output 63 us after a 5 us supply dropout against the value before", "%")]
-    out += table(["Parameter", "Worst", "Limit"],
-                 [[text, f"{fmt(max(corner_worst(name).values()))} {unit}", limit_text(spec[name])]
-                  for name, text, unit in pd_rows])
+    body = [[text, f"{fmt(max(corner_worst(name).values()))} {unit}", limit_text(spec[name])]
+            for name, text, unit in pd_rows]
+    for corner, where in (("tt", "tt, 27 C, 1.2 V"), ("ff_hot", "ff, 85 C, 1.32 V")):
+        body += [[f"pd pin current in power-down, {where}", f"{fmt(pin[corner]['pd_pin_na'])} nA", "no row"],
+                 [f"Code pins' current in power-down, all 26 at VDD, {where}",
+                  f"{fmt(pin[corner]['code_pins_na'])} nA", "no row"],
+                 [f"All the IP draws in power-down (VDD, pd and code pins), {where}",
+                  f"{fmt(pin[corner]['all_na'])} nA", "no row"]]
+    out += table(["Parameter", "Worst", "Limit"], body)
     w("")
 
     # every row at every corner
@@ -462,6 +483,12 @@ def build() -> str:
 
     # the trim on a tester
     typical_codes = next(r["codes"] for r in trim_rows if r["corner"] == "tt")
+    study = [{"corner": r["corner"], "noise_na": number(r["noise_na"]), "draws": int(number(r["draws"])),
+              "stopped": int(number(r["stopped"])), "iout27_outside": int(number(r["iout27_outside"])),
+              "iout27_worst_pct": number(r["iout27_worst_pct"]), "worst_pct_max": number(r["worst_pct_max"])}
+             for r in tester_rows]
+    repeat = tester.repeatability_na(study)
+    draws = study[0]["draws"]
     w("## Trim on a tester")
     w("")
     w("The trim needs the output at 1.2 V, with OUT held at 0.6 V, at 27 temperatures: -40 to "
@@ -472,6 +499,29 @@ def build() -> str:
       "read once more at 27 C. The test time is set by the tester's 27 temperature steps and "
       "their settling. The trimmed codes at the five corners are given under Results; the "
       f"typical die trims to {typical_codes} (main/w1/w2/w3/w4).")
+    w("")
+    w("Each bit's curve is the difference of two readings, and the trim builds the output from "
+      "the all-off reading and the curves of every bit that it sets, so the reading noise "
+      "enters many times over. The trim holds the 27 C "
+      f"row (20 uA +-1 %) and never stops at the five corners when each reading repeats to "
+      f"{repeat:g} nA rms or better. The die's own noise is {fmt(lf * 1e9)} nA rms from 0.1 to "
+      "10 Hz (Noise), so a single short reading does not reach that: each reading is averaged "
+      "on the tester until its repeatability, checked by repeated readings of one die, is "
+      f"within {repeat:g} nA rms. The figures below come from the trim run on each corner's "
+      f"block curves with independent Gaussian noise on every reading, {draws} draws a level "
+      "and corner, each trimmed die judged by superposition of its noise-free curves "
+      f"({source(tester_c)}).")
+    w("")
+    body = []
+    for level in sorted({r["noise_na"] for r in study}):
+        at = [r for r in study if r["noise_na"] == level]
+        done = [r for r in at if r["stopped"] < r["draws"]]
+        body.append([f"{level:g}", f"{sum(r['stopped'] for r in at)} of {sum(r['draws'] for r in at)}",
+                     f"{sum(r['iout27_outside'] for r in at)}",
+                     fmt(max(r["iout27_worst_pct"] for r in done)) + " %" if done else "",
+                     fmt(max(r["worst_pct_max"] for r in done)) + " %" if done else ""])
+    out += table(["Reading noise (nA rms)", "Trims stopped", "Dies outside +-1 % at 27 C",
+                  "Worst 27 C error", "Worst error from 20 uA, -40 to 85 C"], body)
     w("")
 
     # area

@@ -187,6 +187,9 @@ def main(argv: list[str] | None = None) -> int:
 TRIM_FIGURES = ("err_1v2_pct", "iout27_err_pct", "tc_1v2_pct", "tc_1v08_pct", "tc_1v32_pct",
                 "line_trimmed_pct")
 BLOCK_CONFIGS = ("ltc_source", "htc_source", "clip_module", "weight_dac")
+# the pd bench runs where its rows are given: tt, 27 C, 1.2 V and ff, 85 C, 1.32 V
+PD_CORNERS = ("tt", "ff_hot")
+PD_FIGURES = ("pd_idd_na", "pd_pin_na", "code_pins_na")
 
 
 def _trim_row(folder: str, corner: str) -> list:
@@ -228,6 +231,14 @@ def collect(build: str, out: str, label: str) -> int:
     write_csv(os.path.join(out, "trimmed_extracted.csv"),
               [f"trimmed output (A) at each corner, drawn blocks extracted; {made}"],
               ["corner", "temp_c", "iout_1v08", "iout_1v2", "iout_1v32"], curves)
+    pins = []
+    for corner in PD_CORNERS:
+        figs = figures(os.path.join(run_folder(root, "pd", corner), "run.log"))
+        where = f"pd bench at {corner}"
+        pins.append([corner] + [need(figs, k, where) for k in PD_FIGURES])
+    write_csv(os.path.join(out, "pd_pins.csv"),
+              [f"power-down currents of each pin (nA), every code bit on, OUT at 0.9 V, from the pd"
+               f" bench's output; {made}"], ["corner", "vdd_na", "pd_pin_na", "code_pins_na"], pins)
     areas = []
     for block in BLOCK_CONFIGS:
         report = os.path.join(build, "signoff", block, "report.json")
