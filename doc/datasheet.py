@@ -273,7 +273,7 @@ def build() -> str:
       f"currents. In all, with every code bit on and OUT at 0.9 V, the IP draws "
       f"{fmt(pin['tt']['all_na'])} nA in power-down at tt, 27 C, 1.2 V "
       f"({'more' if pin['tt']['all_na'] > 20 else 'less'} than the 20 nA that the VDD pin is held to) and "
-      f"{fmt(pin['ff_hot']['all_na'])} nA at ff, 85 C, 1.32 V ({source(pins_c)}).")
+      f"{fmt(pin['ff_hot']['all_na'])} nA at ff, 85 C, 1.32 V, in the pd bench of {source(pins_c)}.")
     w("")
     pd_rows = [("pd_idd_typ", "VDD pin current in power-down, tt, 27 C, 1.2 V", "nA"),
                ("pd_idd_hot", "VDD pin current in power-down, ff, 85 C, 1.32 V", "nA"),
@@ -283,12 +283,14 @@ def build() -> str:
                ("dropout_end", "Output 63 us after a 5 us supply dropout against the value before", "%")]
     body = [[text, f"{fmt(max(corner_worst(name).values()))} {unit}", limit_text(spec[name])]
             for name, text, unit in pd_rows]
-    for corner, where in (("tt", "tt, 27 C, 1.2 V"), ("ff_hot", "ff, 85 C, 1.32 V")):
-        body += [[f"pd pin current in power-down, {where}", f"{fmt(pin[corner]['pd_pin_na'])} nA", "no row"],
-                 [f"Code pins' current in power-down, all 26 at VDD, {where}",
-                  f"{fmt(pin[corner]['code_pins_na'])} nA", "no row"],
-                 [f"All the IP draws in power-down (VDD, pd and code pins), {where}",
-                  f"{fmt(pin[corner]['all_na'])} nA", "no row"]]
+    wheres = (("tt", "tt, 27 C, 1.2 V"), ("ff_hot", "ff, 85 C, 1.32 V"))
+    pins_body = []
+    for key, text in (("pd_pin_na", "pd pin current in power-down"),
+                      ("code_pins_na", "Code pins' current in power-down, all 26 at VDD"),
+                      ("all_na", "All the IP draws in power-down (VDD, pd and code pins)")):
+        pins_body += [[f"{text}, {where}", f"{fmt(pin[corner][key])} nA", "no row"]
+                      for corner, where in wheres]
+    body = body[:2] + pins_body + body[2:]
     out += table(["Parameter", "Worst", "Limit"], body)
     w("")
 
@@ -500,17 +502,34 @@ def build() -> str:
       "their settling. The trimmed codes at the five corners are given under Results; the "
       f"typical die trims to {typical_codes} (main/w1/w2/w3/w4).")
     w("")
+    above = sorted({r["noise_na"] for r in study if r["noise_na"] > repeat})
+    missed = ""
+    if above:
+        at = [r for r in study if r["noise_na"] == above[0] and not tester.holds(r)]
+        parts = []
+        for r in at:
+            what = []
+            if r["stopped"]:
+                what.append(f"{r['stopped']} of {draws} trims stopped")
+            if r["iout27_outside"]:
+                what.append(f"{r['iout27_outside']} trimmed dies missed the 27 C row")
+            parts.append(" and ".join(what) + f" at {r['corner']}")
+        missed = f" At {above[0]:g} nA rms " + "; ".join(parts) + "."
     w("Each bit's curve is the difference of two readings, and the trim builds the output from "
       "the all-off reading and the curves of every bit that it sets, so the reading noise "
-      "enters many times over. The trim holds the 27 C "
-      f"row (20 uA +-1 %) and never stops at the five corners when each reading repeats to "
-      f"{repeat:g} nA rms or better. The die's own noise is {fmt(lf * 1e9)} nA rms from 0.1 to "
-      "10 Hz (Noise), so a single short reading does not reach that: each reading is averaged "
-      "on the tester until its repeatability, checked by repeated readings of one die, is "
-      f"within {repeat:g} nA rms. The figures below come from the trim run on each corner's "
-      f"block curves with independent Gaussian noise on every reading, {draws} draws a level "
-      "and corner, each trimmed die judged by superposition of its noise-free curves "
-      f"({source(tester_c)}).")
+      f"enters many times over. In {draws} noisy trims at each of the five corners the trim "
+      "held the 27 C row (20 uA +-1 %) and never stopped when each reading repeated to "
+      f"{repeat:g} nA rms or better.{missed} The die's own noise alone is {fmt(lf * 1e9)} nA rms from "
+      "0.1 to 10 Hz (Noise), "
+      + (f"more than {repeat:g} nA, so each reading is averaged on the tester until its repeatability, "
+         if lf * 1e9 > repeat else
+         "and the tester adds its own, so each reading is averaged on the tester until its "
+         "repeatability, ")
+      + f"checked by repeated readings of one die, is within {repeat:g} nA rms. The figures "
+      "below come from the trim run on each corner's "
+      "block curves with independent Gaussian noise on every reading, each trimmed die judged "
+      "by superposition of its noise-free curves (make tester on the block curves of "
+      f"{source(tester_c)}).")
     w("")
     body = []
     for level in sorted({r["noise_na"] for r in study}):

@@ -3,7 +3,7 @@ Lietrim design review table
 
 Every finding of the reviews of the plan (Design review of the Lietrim plan: R1 to R8,
 then V1 to V9 and T1 to T10 on the first cut, C1 to C5 and L1 to L5 on the first release)
-and the project's own cases S1 to S3, with its
+and the project's own cases S1 to S4, with its
 failing case in short, its severity, the fix or the reason for none, and the test, row or
 run that covers it. Severity: *high* breaks a binding row at some corner or sample,
 *medium* costs margin or lets a fault pass unseen, *low* costs time or clarity. Rows named
@@ -197,15 +197,22 @@ README.md, "Results".
      - ilm's leg and the il legs cascoded from pc (line 0.54 to 0.74 %, extracted, five
        corners); the output cascode's source pulled to VDD in power-down (0.30 nA)
      - rows line, line_trimmed, pd_out_leak
+   * - S4
+     - line_trimmed read one side of the change; power-down figures omitted the pd pin; no
+       tester reading accuracy
+     - medium
+     - change as max - min; pin currents given; repeatability stated
+     - rows line_trimmed, line_trimmed_mismatch; pd bench; make tester
    * - C1
      - the trimmed die misses the line row: 1.04 % at tt, 1.34 % at ss_cold, 16 of 20
        samples over 1 %; module 1's ih copy in triode at 1.08 V
      - high
      - clip module: g pair 8u/10u (V(it) 0.34 V or more), a cascode MN2C on the ih copy,
        2u self-cascode uppers; ltc_source's il legs and ilm cascoded (S3)
-     - rows line_trimmed (0.36 to 0.41 % at the five corners, CI of commit c3ea8a0) and
-       line_trimmed_mismatch (0.37 to 0.38 % over 20 samples); make crossings (0.32 to
-       0.64 %); row clip_line on the block (listed miss)
+     - rows line_trimmed, the change over 1.08 to 1.32 V (0.66 to 0.74 % at the five
+       corners, CI of commit 7deea75), and line_trimmed_mismatch (0.67 to 0.68 % over 20
+       samples); the trim at the crossings (0.62 to 1.01 %; ss with res bcs fails at 85 C,
+       listed); row clip_line on the block (listed miss)
    * - C2
      - the high-TC loop has a second state with the kick MS3 carrying the loop; a 5 us
        dropout leaves the output 3.5 to 8 % high at fs and ff_hot, 85 C

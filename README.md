@@ -68,7 +68,15 @@ state and the output returns to its value before power-down.
 | Output compliance | 0.4 | | 0.9 | V |
 | Main trim step (five corners) | 1.09 | 1.1 | 1.11 | % |
 | Supply current, tt, 27 C, 1.2 V | | 47.1 | 120 (limit) | uA |
-| Supply current in power-down, tt, 27 C, 1.2 V | | 11.3 | 20 (limit) | nA |
+| VDD pin current in power-down, tt, 27 C, 1.2 V | | 11.3 | 20 (limit) | nA |
+| pd pin current in power-down, tt, 27 C, 1.2 V | | 12.4 | | nA |
+| Code pins' current in power-down, all 26 at VDD, tt, 27 C, 1.2 V | | 1.83 | | nA |
+
+The power-down supply current is the VDD pin's alone. The pd pin draws gate current on top
+of it, into the long NMOS clamps that it drives, so its driver must supply that current too.
+In power-down, with every code bit on, the IP draws 25.5 nA in all at tt, 27 C, 1.2 V (more
+than 20 nA, listed in signoff/pending) and 435 nA at ff, 85 C, 1.32 V, of which the pd pin
+takes 110 nA and the code pins 16.4 nA (the pd bench, CI run).
 
 ## Results
 
@@ -76,13 +84,18 @@ The drawn core (ltc_source, htc_source, clip_module, weight_dac) is simulated fr
 extracted netlists (capacitance only); sum_mirror and the power-down inverter pd_inv are
 not drawn and stay schematic in every run. "Schematic" figures simulate every block from
 ip/. All are ngspice 45 with the kit's corner models, from the project's root on
-2026-12-25. Runs:
+2026-12-25 and 2026-12-26. Runs:
 
-- **CI**: `bash .ci/run` on a clean clone of commit c3ea8a0 with an empty HOME (`signoff
-  run` of every configuration, extracted), which also ran the 20 mismatch samples. Every
-  figure below without another name comes from this run. The same run on commit 5303070
-  gave the same figures and took 20.6 min and 142 CPU-min on 8 cores.
+- **CI**: `bash .ci/run` on a clean clone of commit 7deea75 with an empty HOME on
+  2026-12-26 (`signoff run` of every configuration, extracted), which also ran the 20
+  mismatch samples. Every figure below without another name comes from this run. It took
+  41.5 min and 282 CPU-min on the 8 cores of this machine, where the trim bench took 5.7
+  to 10.7 min a run; the same run of commit 5303070 on 2026-12-25 took 20.6 min and 142
+  CPU-min.
 - **cross**: `make crossings` at commit af7642b (extracted; the trim also on the schematic).
+- **xtrim**: the trim bench of `make crossings` at the two res crossings with the trimmed
+  line as the change, `signoff sim crossings/lietrim.toml trim --corner ss_resbcs,ff_reswcs
+  --samples 0` at commit 490f15d on 2026-12-26 (extracted).
 - **rc**: `make rc` at commit af7642b (tt, extracted with and without wire resistance).
 - **records**: `make records` at commit af7642b, its transistor samples from a `make test`
   run of the same circuit; **noise**: `make noise`. Both are outside CI.
@@ -100,7 +113,7 @@ Corner figures are least / tt / greatest over the five.
 | tempco_1v08 | 4 % | 0.50 % | 0.34 / 0.50 / 0.70 % | |
 | tempco_1v32 | 4 % | 0.45 % | 0.45 / 0.45 / 0.71 % | |
 | tempco_stretch (gates nothing) | 1.5 % | 0.17 % | 0.40 % worst | |
-| line_trimmed: each die's own codes, 1.08 or 1.32 V against 1.2 V | 1 % | 0.38 % | 0.36 / 0.38 / 0.41 % | 0.37 to 0.38 % |
+| line_trimmed: each die's own codes, change over 1.08 to 1.32 V | 1 % | 0.67 % | 0.66 / 0.67 / 0.74 % | 0.67 to 0.68 % |
 | mismatch_retrimmed: worst of 20 | 3 % | | | 0.20 to 0.60 % (sample 9) |
 | line: 1.08 to 1.32 V, codes 32/8/8/8/8 | 1 % | 0.68 % | 0.66 / 0.68 / 0.74 % | |
 | compliance: 0.4 to 0.9 V | 2 % | 0.60 % | 0.56 / 0.60 / 0.69 % | |
@@ -119,7 +132,7 @@ Own rows (signoff/lietrim.toml), extracted:
 | wake_time: within 1 % of the ramp value after pd falls | 20 us | 7.07 us | 8.56 us greatest (ss_cold) |
 | wake_end, dropout_end: 100 us after wake-up, 63 us after a 5 us dropout | 0.1 % | 0.019, 0.017 % | 0.031, 0.017 % greatest |
 | wake_kick: both kick devices after ramp, wake-up and dropout | 1 nA | 0.0011 nA | 0.012 nA greatest (ff_hot, 85 C) |
-| pd_idd_typ / pd_idd_hot: supply current in power-down | 20 nA at tt / 1 uA at ff_hot | 11.3 nA | 308 nA at ff_hot |
+| pd_idd_typ / pd_idd_hot: VDD pin current in power-down (pd and code pins not counted) | 20 nA at tt / 1 uA at ff_hot | 11.3 nA | 308 nA at ff_hot |
 | pd_out_leak: into OUT at 0.9 V in power-down, ff_hot | 10 nA | | 0.30 nA |
 | ltc_zero_*, htc_zero_*: each loop from its zero state against its ramp value | 20 us, 0.1 %, 1 nA | 3.6 / 2.2 us | 4.4 us, 1e-4 %, 0.012 nA greatest |
 | ratio_hot, ratio_cold: r at 65 C and -40 C | >= 1.0, <= 5.0 | 1.65, 3.32 | 1.35 least, 3.85 greatest |
@@ -147,13 +160,18 @@ alone at the five corners, extracted):
 | weight_dac | 7696.2 um2 | dac_half_ratio, 0.49..0.51 | 0.5001..0.5006 |
 
 At the crossings (cross, extracted), trim codes, worst error, tempco at 1.2 / 1.08 /
-1.32 V and the trimmed line: ss with res bcs 18/10/6/3/0, 0.27 %, 0.28 / 0.81 / 0.61 %,
-0.64 %; ff with res wcs 55/10/6/0/0, 0.41 %, 0.23 / 0.39 / 0.53 %, 0.32 % (its
-superposition error is 0.31 %); ss cold at 1.32 V 53/10/9/5/0, 0.23 %, 0.33 / 0.38 / 0.65 %,
-0.41 %; ff hot at 1.08 V 21/8/3/0/0, 0.41 %, 0.35 / 0.70 / 0.53 %, 0.36 %. The wake-up,
-dropout and zero-state rows hold at all four, and the high-TC kick passes 0.25 nA at ff with
-res wcs and 125 C. The line row (codes 32/8/8/8/8) misses at ss with res bcs, 1.02 % at
-85 C (1.33 % in the first release), listed in signoff/pending.
+1.32 V and the trimmed line (its change over 1.08 to 1.32 V): ss with res bcs 18/10/6/3/0,
+0.27 %, 0.28 / 0.81 / 0.61 %, 1.01 %; ff with res wcs 55/10/6/0/0, 0.41 %, 0.23 / 0.39 /
+0.53 %, 0.62 % (its superposition error is 0.31 %); ss cold at 1.32 V 53/10/9/5/0, 0.23 %,
+0.33 / 0.38 / 0.65 %, 0.74 %; ff hot at 1.08 V 21/8/3/0/0, 0.41 %, 0.35 / 0.70 /
+0.53 %, 0.67 %. The trimmed lines at the two res crossings are from the run xtrim; the
+trim bench sweeps its own supply and temperature, so the last two crossings give the CI
+run's ss_cold and ff_hot. The trimmed die at ss with res bcs fails the 1 % line at 85 C:
+19.819, 19.946 and 20.021 uA at 1.08, 1.2 and 1.32 V, a change of 1.01 % (0.69 to 0.98 %
+from -40 to 80 C). The line row (codes 32/8/8/8/8) misses there too, 1.02 % at 85 C (1.33 %
+in the first release). Both are listed in signoff/pending. The wake-up, dropout and
+zero-state rows hold at all four crossings, and the high-TC kick passes 0.25 nA at ff with
+res wcs and 125 C.
 
 The wiring's share of each mirror's current (rc): htc_source's legs 0.05 to 0.08 %;
 ltc_source's legs 0.02 to 0.11 % against its core current, all alike, so ilm against il1
@@ -193,9 +211,10 @@ and 25.4 at 100 kHz, a 1/f corner near 18 kHz, and 6.34 nA rms from 0.1 to 10 Hz
 
 Open items, each with its figure and reason, are listed in signoff/pending, which CI
 prints: the two blocks that depart from the structures the specification names (out of
-reach by recorded attempts, doc/design-notes.md), the line case at ss with res bcs, the
-clip modules' own line budget, the wiring share in ltc_source, the CI time, and what the
-second release's step two still has to build.
+reach by recorded attempts, doc/design-notes.md), the line and the trimmed line at ss with
+res bcs, the clip modules' own line budget, the IP's whole power-down current with its
+pins, the wiring share in ltc_source, the CI time, and what the second release's step two
+still has to build.
 
 ## Commands
 
@@ -208,7 +227,8 @@ crossings, and the trim on the schematic), `make records` (the model at the corn
 crossings, 20 sampled block benches and the 1000-die record, linearity, the supply sweep,
 the trim on the schematic, into doc/records/), `make noise`, `make rc` (both sources
 extracted with wire resistance against capacitance only, the wiring's share of each
-mirror's current), and `make collect` and `make
+mirror's current), `make tester` (the trim on a `make test` run's five corners' block
+curves with noise on every reading, Python only), and `make collect` and `make
 datasheet`, which copy a `make test` run's rows into doc/records/ and write
 doc/datasheet.md with its plots (doc/datasheet.py). `make png` draws the layout pictures.
 CI is `.ci/run`, which installs what the project uses and runs `make test`.
@@ -230,8 +250,8 @@ while items stand in signoff/pending the verdict of signoff/lietrim.toml is SIGN
   sizing.
 - lietrim/: the trim procedure (trim.py), block curves (curves.py), measurements
   (measure.py), the trim bench (trimbench.py) and its libngspice driver (sim.py), the error
-  model (model.py) and its bench (modelbench.py), the long records (records.py) and the
-  noise bench (noisebench.py).
+  model (model.py) and its bench (modelbench.py), the long records (records.py), the
+  noise bench (noisebench.py) and the reading-noise study of the trim (tester.py).
 - records/: the configurations of `make records` and `make noise`; rc/: those of `make
   rc`; doc/records/: their results and a `make test` run's rows, each file naming the run
   and the script that wrote it; doc/datasheet.md is written from them by doc/datasheet.py.

@@ -17,7 +17,7 @@ Lietrim is a trimmed 20 uA reference current sink for the bias network of an IHP
 
 ## Key parameters
 
-Extracted core, five corners, from the CI run of 2026-12-25 at commit c3ea8a0 (bash .ci/run on a clean clone), unless marked.
+Extracted core, five corners, from the CI run of 2026-12-26 at commit 7deea75 (bash .ci/run on a clean clone), unless marked.
 
 | Parameter | Min | Typ | Max | Unit |
 |---|---|---|---|---|
@@ -36,12 +36,20 @@ Extracted core, five corners, from the CI run of 2026-12-25 at commit c3ea8a0 (b
 
 ## Power-down
 
-With pd at VDD both loops sit at zero current, their start-up legs are off, every node that would float is clamped and OUT passes leakage only. The code pins keep their levels. pd's complement comes from an inverter inside the IP, so one static pin does it. When pd falls, the output returns to its value before power-down. Below 0.2 V on OUT in power-down the output cascode conducts backwards and the pin sources current (6 nA at 0.2 V, up to 2 uA near 0 V at ff, 85 C, schematic), so a load should hold OUT at 0.3 V or more. Figures from the CI run of 2026-12-25 at commit c3ea8a0 (bash .ci/run on a clean clone), the worst over the five corners and -40, 27 and 85 C unless a condition is given.
+With pd at VDD both loops sit at zero current, their start-up legs are off, every node that would float is clamped and OUT passes leakage only. The code pins keep their levels. pd's complement comes from an inverter inside the IP, so one static pin does it. When pd falls, the output returns to its value before power-down. Below 0.2 V on OUT in power-down the output cascode conducts backwards and the pin sources current (6 nA at 0.2 V and a few uA at 0 V at ff, 85 C, schematic), so a load should hold OUT at 0.3 V or more. Figures from the CI run of 2026-12-26 at commit 7deea75 (bash .ci/run on a clean clone), the worst over the five corners and -40, 27 and 85 C unless a condition is given.
+
+The supply current in power-down is the VDD pin's alone. The pd pin draws gate current on top of it, into the long NMOS clamps that it drives, and the code pins draw their switches' gate leakage, so the driver of pd and of the code pins must supply those currents. In all, with every code bit on and OUT at 0.9 V, the IP draws 25.5 nA in power-down at tt, 27 C, 1.2 V (more than the 20 nA that the VDD pin is held to) and 435 nA at ff, 85 C, 1.32 V, in the pd bench of the CI run of 2026-12-26 at commit 7deea75 (bash .ci/run on a clean clone).
 
 | Parameter | Worst | Limit |
 |---|---|---|
-| Supply current in power-down, tt, 27 C, 1.2 V | 11.3 nA | <= 20 nA |
-| Supply current in power-down, ff, 85 C, 1.32 V | 308 nA | <= 1000 nA |
+| VDD pin current in power-down, tt, 27 C, 1.2 V | 11.3 nA | <= 20 nA |
+| VDD pin current in power-down, ff, 85 C, 1.32 V | 308 nA | <= 1000 nA |
+| pd pin current in power-down, tt, 27 C, 1.2 V | 12.4 nA | no row |
+| pd pin current in power-down, ff, 85 C, 1.32 V | 110 nA | no row |
+| Code pins' current in power-down, all 26 at VDD, tt, 27 C, 1.2 V | 1.83 nA | no row |
+| Code pins' current in power-down, all 26 at VDD, ff, 85 C, 1.32 V | 16.4 nA | no row |
+| All the IP draws in power-down (VDD, pd and code pins), tt, 27 C, 1.2 V | 25.5 nA | no row |
+| All the IP draws in power-down (VDD, pd and code pins), ff, 85 C, 1.32 V | 435 nA | no row |
 | Current into OUT at 0.9 V in power-down, ff, 85 C | 0.304 nA | <= 10 nA |
 | Wake-up, pd falling to within 1 % of the value before | 8.56 us | <= 20 us |
 | Output 100 us after wake-up against the value before | 0.0308 % | <= 0.1 % |
@@ -49,7 +57,7 @@ With pd at VDD both loops sit at zero current, their start-up legs are off, ever
 
 ## Results
 
-Every row of the specification and the project at every corner, from the CI run of 2026-12-25 at commit c3ea8a0 (bash .ci/run on a clean clone). The four drawn blocks (ltc_source, htc_source, clip_module, weight_dac) are simulated from their extracted netlists with capacitance; sum_mirror and the power-down inverter pd_inv are not drawn. A row whose bench holds them is marked 'extracted core'; one whose bench holds only drawn blocks, 'extracted'. A cell gives the worst value at that corner over the row's temperatures.
+Every row of the specification and the project at every corner, from the CI run of 2026-12-26 at commit 7deea75 (bash .ci/run on a clean clone). The four drawn blocks (ltc_source, htc_source, clip_module, weight_dac) are simulated from their extracted netlists with capacitance; sum_mirror and the power-down inverter pd_inv are not drawn. A row whose bench holds them is marked 'extracted core'; one whose bench holds only drawn blocks, 'extracted'. A cell gives the worst value at that corner over the row's temperatures.
 
 | Row | Limit | tt | ss_cold | ff_hot | sf | fs | Netlist |
 |---|---|---|---|---|---|---|---|
@@ -99,15 +107,15 @@ Every row of the specification and the project at every corner, from the CI run 
 | wake_end | <= 0.1 % | 0.0194 | 0.03075 | 0.003291 | 0.0228 | 0.02659 | extracted core |
 | dropout_end | <= 0.1 % | 0.0165 | 0.01008 | 0.008694 | 0.015 | 0.01646 | extracted core |
 | wake_kick | <= 1 nA | 0.001139 | 9.744e-05 | 0.01208 | 0.0003141 | 0.004131 | extracted core |
-| line_trimmed | <= 1 % | 0.375 | 0.4147 | 0.3604 | 0.3661 | 0.3863 | extracted core |
-| line_trimmed_mismatch | <= 1 % | 0.3804 |  |  |  |  | extracted core |
+| line_trimmed | <= 1 % | 0.6735 | 0.7405 | 0.6651 | 0.66 | 0.6965 | extracted core |
+| line_trimmed_mismatch | <= 1 % | 0.6837 |  |  |  |  | extracted core |
 | model_agreement | <= 1 % | 0.2509 | 0.3372 | 0.1351 | 0.2274 | 0.2789 | extracted core, model bench (make records) |
 | model_thresholds | <= 2 % | 1.605 | 1.766 | 1.434 | 1.617 | 1.604 | extracted core, model bench (make records) |
 | model_dac_steps | <= 2 % | 0.06245 | 0.05325 | 0.0821 | 0.06103 | 0.06765 | extracted core, model bench (make records) |
 
 The model bench's rows are from make records of 2026-12-25 at commit af7642b; in CI they run at tt only.
 
-The trim on the schematic (every block from ip/), from make records of 2026-12-25 at commit af7642b, against the extracted core, from the CI run of 2026-12-25 at commit c3ea8a0 (bash .ci/run on a clean clone): codes main/w1/w2/w3/w4 and worst errors in %.
+The trim on the schematic (every block from ip/), from make records of 2026-12-25 at commit af7642b, against the extracted core, from the CI run of 2026-12-26 at commit 7deea75 (bash .ci/run on a clean clone): codes main/w1/w2/w3/w4 and worst errors in %.
 
 | Corner | Codes, schematic | Error, schematic | Tempco 1.2 V, schematic | Codes, extracted | Error, extracted | Tempco 1.2 V | Tempco 1.08 V | Tempco 1.32 V |
 |---|---|---|---|---|---|---|---|---|
@@ -207,9 +215,27 @@ Output current noise from ngspice's .noise, a small-signal analysis at the trimm
 
 The trim needs the output at 1.2 V, with OUT held at 0.6 V, at 27 temperatures: -40 to 85 C in 5 K steps and 27 C. At each temperature the tester reads the output with every code bit off and then with each of the 26 bits alone on, 27 readings, so 729 readings in all. lietrim/trim.py turns these block curves into the 26 code bits (a few tens of milliseconds on one core here); the codes are then set on the pins and the output is read once more at 27 C. The test time is set by the tester's 27 temperature steps and their settling. The trimmed codes at the five corners are given under Results; the typical die trims to 37/9/6/3/0 (main/w1/w2/w3/w4).
 
+Each bit's curve is the difference of two readings, and the trim builds the output from the all-off reading and the curves of every bit that it sets, so the reading noise enters many times over. In 200 noisy trims at each of the five corners the trim held the 27 C row (20 uA +-1 %) and never stopped when each reading repeated to 6 nA rms or better. At 7 nA rms 1 of 200 trims stopped at ss_cold. The die's own noise alone is 6.34 nA rms from 0.1 to 10 Hz (Noise), more than 6 nA, so each reading is averaged on the tester until its repeatability, checked by repeated readings of one die, is within 6 nA rms. The figures below come from the trim run on each corner's block curves with independent Gaussian noise on every reading, each trimmed die judged by superposition of its noise-free curves (make tester on the block curves of the CI run of 2026-12-26 at commit 7deea75 (bash .ci/run on a clean clone)).
+
+| Reading noise (nA rms) | Trims stopped | Dies outside +-1 % at 27 C | Worst 27 C error | Worst error from 20 uA, -40 to 85 C |
+|---|---|---|---|---|
+| 1 | 0 of 1000 | 0 | 0.337 % | 0.492 % |
+| 2 | 0 of 1000 | 0 | 0.38 % | 0.59 % |
+| 3 | 0 of 1000 | 0 | 0.433 % | 0.664 % |
+| 4 | 0 of 1000 | 0 | 0.53 % | 0.829 % |
+| 5 | 0 of 1000 | 0 | 0.535 % | 0.824 % |
+| 6 | 0 of 1000 | 0 | 0.532 % | 0.939 % |
+| 7 | 1 of 1000 | 0 | 0.693 % | 1.28 % |
+| 8 | 0 of 1000 | 0 | 0.942 % | 1.11 % |
+| 9 | 1 of 1000 | 0 | 0.777 % | 1.44 % |
+| 10 | 1 of 1000 | 0 | 0.729 % | 1.62 % |
+| 12 | 6 of 1000 | 0 | 0.934 % | 1.72 % |
+| 15 | 20 of 1000 | 1 | 1.13 % | 2.21 % |
+| 20 | 63 of 1000 | 12 | 1.32 % | 2.7 % |
+
 ## Layout
 
-Areas of the drawn blocks from signoff (the CI run of 2026-12-25 at commit c3ea8a0 (bash .ci/run on a clean clone)); the core uses one low-TC source, one high-TC source, and four of each clipping module and weight DAC.
+Areas of the drawn blocks from signoff (the CI run of 2026-12-26 at commit 7deea75 (bash .ci/run on a clean clone)); the core uses one low-TC source, one high-TC source, and four of each clipping module and weight DAC.
 
 | Block | Area (um2) |
 |---|---|

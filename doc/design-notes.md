@@ -419,8 +419,9 @@ and its current returns to its value before power-down within 0.1 % (bench htc_p
   benches/pd.sp): subthreshold current through both W/L 32 cascodes and W/L 4 mirror
   devices, which the pull-down of their gates cannot stop. A series switch under the cascode
   left 45 nA. Fix: in power-down a PMOS pulls the cascode's source n2 to VDD, so the cascode
-  sees V_GS = -V(OUT); 0.30 nA at ff, 85 C with OUT at 0.3 to 0.9 V, and 11.2 nA supply
-  current at tt, 27 C, 1.2 V, 319 nA at ff, 85 C, 1.32 V for the whole IP. Below 0.2 V on
+  sees V_GS = -V(OUT); 0.30 nA at ff, 85 C with OUT at 0.3 to 0.9 V, and 11.2 nA at the VDD
+  pin at tt, 27 C, 1.2 V, 319 nA at ff, 85 C, 1.32 V (the pd and code pins draw more on top,
+  doc/datasheet.md, Power-down). Below 0.2 V on
   OUT the cascode conducts backwards and the output sources current (6 nA at 0.2 V, 2 uA at
   0.01 V, ff, 85 C), which the datasheet states.
 - **main_dac time.** The bench solved 64 operating points, each from nothing, and took over
