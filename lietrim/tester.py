@@ -24,7 +24,7 @@ READINGS = 1 + N_MAIN_BITS + N_MODULES * N_WEIGHT_BITS  # a temperature's readin
 
 
 class StudyError(RuntimeError):
-    """Curves that the study needs and does not find, or a study that holds at no level."""
+    """A study in which the trim holds at no noise level."""
 
 
 def read_noisy(curves: Curves, sigma: float, rng: np.random.Generator) -> Curves:

@@ -29,7 +29,7 @@ def test_middle_supply_at_an_end_of_the_change():
 
 
 def test_worst_temperature_in_both_orders():
-    # 0.5 % at -40 C and 0.8 % at 85 C, then the same changes the other way round
+    # 0.25 % at -40 C and 0.8 % at 85 C, then the same changes the other way round
     i12 = [20e-6, 20e-6, 20e-6]
     i108 = [19.95e-6, 20e-6, 20e-6]
     i132 = [20e-6, 20e-6, 20.16e-6]
